@@ -1,0 +1,24 @@
+ac: small-signal bandwidth from the source to the junction, balanced input, 2 mA photocurrent
+.include ip/soutx.spice
+.include bench/lib/eam_load.spice
+.include bench/lib/rails.spice
+.include bench/lib/mid_code.spice
+
+ven en 0 {vdd12}
+vip inpe vbias2 dc 0 ac 0.5
+vin inne vbias2 dc 0 ac 0.5 180
+rip inpe inp 50
+rin inne inn 50
+xdut inp inn out1 out2 en t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 iref vbias1 vbias2 vdd12 0 soutx
+xload out1 out2 ctl eam_load
+vctl ctl 0 2
+
+.control
+ac dec 40 100meg 200g
+let gain = db(v(xload.kc) - v(xload.ka))
+let flat = gain[0]
+meas ac bw_hz when gain=flat-3 fall=1
+let bw_ghz = bw_hz / 1e9
+echo "bw_ghz = $&bw_ghz"
+.endc
+.end

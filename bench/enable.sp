@@ -1,0 +1,25 @@
+enable: EN rises after 20 ns with PRBS7 running; time until the junction eye has settled
+.include ip/soutx.spice
+.include bench/lib/eam_load.spice
+.include bench/lib/src_prbs7_40g_long.spice
+.include bench/lib/rails.spice
+.include bench/lib/mid_code.spice
+
+* EN from the 1.2 V domain, 50 ps edge behind 100 Ohm
+vens ens 0 pwl(0 0 20n 0 20.05n {vdd12})
+ren ens en 100
+xsrc inp inn vbias2 src_prbs7_40g_long
+xdut inp inn out1 out2 en t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 iref vbias1 vbias2 vdd12 0 soutx
+xload out1 out2 ctl eam_load
+* photocurrent ramps in while disabled: the disabled operating point with 2 mA in the junction
+* does not converge at ss_hot
+vctl ctl 0 pwl(0 0 2n 2)
+
+.options method=gear reltol=1e-4
+.save v(xload.kc) v(xload.ka) v(en)
+.control
+tran 0.5p 45n 0 1p
+let vj = v(xload.kc) - v(xload.ka)
+write enable.raw vj v(en)
+.endc
+.end

@@ -1,0 +1,34 @@
+stress: enable, long runs, photocurrent 0 to 2 mA, trims 8 -> 0 -> 15, disable; every npn and lv MOS probed
+.include ip/soutx.spice
+.include bench/lib/eam_load.spice
+.include bench/lib/src_runs_40g_long.spice
+.include bench/lib/rails.spice
+.include bench/lib/probes.spice
+
+* SEQUENCE
+* EN up at 3 ns, photocurrent ramps in at 10 ns, trims 0 at 22 ns and 15 at 36 ns, EN down at 52 ns
+vens ens 0 pwl(0 0 3n 0 3.05n {vdd12} 52n {vdd12} 52.05n 0)
+ren ens en 100
+vctl ctl 0 pwl(0 0 10n 0 12n 2)
+vmsbs t3s 0 pwl(0 {vdd12} 22n {vdd12} 22.05n 0 36n 0 36.05n {vdd12})
+vlsbs t0s 0 pwl(0 0 36n 0 36.05n {vdd12})
+rt13 t3s t1_3 100
+rt23 t3s t2_3 100
+rt12 t0s t1_2 100
+rt11 t0s t1_1 100
+rt10 t0s t1_0 100
+rt22 t0s t2_2 100
+rt21 t0s t2_1 100
+rt20 t0s t2_0 100
+
+xsrc inp inn vbias2 src_runs_40g_long
+xdut inp inn out1 out2 en t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 iref vbias1 vbias2 vdd12 0 soutx
+xload out1 out2 ctl eam_load
+
+.options method=gear reltol=1e-4
+.save v(xload.kc) v(xload.ka) v(xdut.hdr) v(xdut.hdrg)
+.control
+tran 1p 60n 0 2p
+write stress.raw
+.endc
+.end

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading it against the specification and
+working concrete cases through it. Each finding is listed with its failing case, its severity,
+the fix (or the reason for none) and the test or run that covers it. A finding counts as covered
+only where that run exists in the sign-off configuration and was run; the others say "not yet".
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The VBIAS1 arm has no room for Q1 and its cascode: with DAC1 at 9 mA-class currents and the
+       cascode base near VBIAS1, VCB reaches -0.48 V, which the VBIC card barely shows.
+     - high
+     - DAC1 corrects imbalance only (mid 0.8 mA); cascode base at VBIAS1 - 0.3 V; B referred to
+       VBIAS2.
+     - ``stress`` prints the largest forward VCB of every npn13G2 (own row ``vcb_forward``)
+     - covered
+   * - 2
+     - Cross-coupled OUT2 -> B1 capacitance is positive feedback, because Q1's Cbc faces the quiet
+       cascode emitter.
+     - medium
+     - Cn(OUT1 -> B2) only; B1 padded with an equal capacitor to VSS.
+     - ``stability`` row (``stab``), ``eye_width``
+     - covered
+   * - 3
+     - An hv nmos DAC switch for 4.5 mA adds 25 to 65 fF to each output.
+     - high
+     - lv units switched at their gates under one cascode. DAC2 uses an npn cascode (Nx=4) for its
+       small collector capacitance; DAC1 (1.5 mA at most) keeps an hv nmos cascode, because an npn
+       there would see 1.6 V of VCE with the DAC off at ff.
+     - ``eye_height`` at every corner; no bench yet prints the capacitance a DAC adds
+     - partly: the capacitance print is not built yet
+   * - 4
+     - The inbuf stack must absorb about 0.6 V of forward bias across two junctions.
+     - medium
+     - Cascode base at VBIAS2 + 0.65 V, about 0.3 V each.
+     - ``stress`` VCB print; eye rows at ss_cold
+     - covered
+   * - 5
+     - The inbuf numbers disagree and the lv tail triodes at ss_cold.
+     - high
+     - B = VBIAS2 - 0.45 V held by the B-level loop; tail sized for VDS >= 0.15 V.
+     - eye rows at ss_cold; no own print of the tail VDS yet
+     - partly: the VDS print is not built yet
+   * - 6
+     - The photocurrent budget left out the EAM's 40 Ohm.
+     - medium
+     - DAC2 LSB 0.4 mA (0 to 6 mA), DAC1 LSB 0.1 mA.
+     - a trim-search run at every corner (datasheet)
+     - not yet
+   * - 7
+     - Q2's VCE passes 1.5 V at VBIAS1 low, VBIAS2 high, ss, cold, trims 0.
+     - high
+     - B referred to VBIAS2 by the loop; follower collector resistor; ``vce_peak`` at both VBIAS2
+       extremes.
+     - ``vce_peak`` row (both VBIAS2 extremes, every corner)
+     - covered
+   * - 8
+     - The disabled state as written either lets the followers conduct milliamps or floats B onto
+       the lv sinks.
+     - high
+     - hv pmos header opened when disabled; follower bases parked at VBIAS1 - 0.7 V, and microamp
+       keepers, so that B sits near 1.1 to 1.3 V.
+     - ``idle_current`` row; ``idle`` prints VCE and lv voltages (own rows ``vce_disabled``,
+       ``lv_voltage_disabled``)
+     - covered
+   * - 9
+     - Mirroring 32 mA from 50 uA puts a slow pole on the mirror line.
+     - medium
+     - A 0.3 mA enabled branch drives the NB line; the master diode stays biased.
+     - ``enable_time`` row
+     - covered
+   * - 10
+     - Either rail order at power-up forward-biases a junction.
+     - medium
+     - The datasheet states the sequence; staggered power-up runs outside CI.
+     - a make target of staggered power-up runs
+     - not yet
+   * - 11
+     - A 1.2 us power-up bench at the eye's time step costs up to two hours a corner.
+     - medium
+     - Rails ramp in 100 ns; powerup and idle use a 1 ns step; stress stays at 60 ns.
+     - the sign-off wall time recorded in the README
+     - covered
+   * - 12
+     - An eye fold that starts at a bit edge reads a width near 0 UI.
+     - medium
+     - The fold is centred on the eye centre.
+     - known-answer tests of ``measure.eye``
+     - covered
+   * - 13
+     - The stage bandwidths compose to 23 to 28 GHz, below the 30 GHz stretch row.
+     - low
+     - None; the row stays a printed stretch row.
+     - ``bandwidth`` stretch row
+     - covered

@@ -1,0 +1,26 @@
+* 4-bit binary current sink. The cascode that it sits under is placed with it in eam_core.
+.subckt dac4 dn t3 t2 t1 t0 nb vdd12 vss lsb=1
+
+* BIT SWITCHES
+xsw3 t3 nb g3 vdd12 vss dacbit
+xsw2 t2 nb g2 vdd12 vss dacbit
+xsw1 t1 nb g1 vdd12 vss dacbit
+xsw0 t0 nb g0 vdd12 vss dacbit
+
+* UNIT SINKS
+* 0.1 mA a unit, the tail's density; lsb counts units
+xmu3 dn g3 vss vss sg13_lv_nmos w=3u l=0.2u m={8*lsb} as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmu2 dn g2 vss vss sg13_lv_nmos w=3u l=0.2u m={4*lsb} as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmu1 dn g1 vss vss sg13_lv_nmos w=3u l=0.2u m={2*lsb} as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmu0 dn g0 vss vss sg13_lv_nmos w=3u l=0.2u m={lsb} as=0.9p ad=0.9p ps=6.6u pd=6.6u
+
+.ends dac4
+
+* Gate switch of one bit: NB through a transmission gate when T is high, VSS otherwise
+.subckt dacbit t nb g vdd12 vss
+xmpi tb t vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmni tb t vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmnp nb t g vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmpp nb tb g vdd12 sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmnd g tb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+.ends dacbit

@@ -1,0 +1,40 @@
+* Output stage: npn pair on a 9 mA tail, 50 Ohm loads on unequal rails, cascode over Q1 only,
+* two current DACs restoring the junction bias.
+.include dac4.spice
+.subckt eam_core out1 out2 b1 b2 vcas vcd1 vcd2 nb nk t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0
++ vbias1 vbias2 vdd12 vss
+
+* LOADS
+* 50 Ohm each: 10u wide for current density and matching
+xrl1 vbias1 out1 vss rppd w=10u l=1.65u
+xrl2 vbias2 out2 vss rppd w=10u l=1.65u
+
+* SWITCHING PAIR AND CASCODE
+* Nx=6: 9 mA is 1.5 mA a finger, near the fT peak
+xq1 c1 b1 te vss npn13G2 Nx=6
+xq2 out2 b2 te vss npn13G2 Nx=6
+* base at VBIAS1 - 0.3 V splits the forward bias between Q1 and the cascode at a rail crossing
+xqc out1 vcas c1 vss npn13G2 Nx=6
+
+* TAIL
+* 90 units of 0.1 mA; VDS >= 0.15 V keeps it saturated at a data crossing
+xmt te nb vss vss sg13_lv_nmos w=3u l=0.2u m=90 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* keeper: holds the emitters up when disabled, so that Q2 never sees the whole VBIAS2
+xmkt te nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* NEUTRALIZATION
+* Cn(OUT1 -> B2) about Cbc of Q2; Q1's Miller is small under its cascode, so B1 gets a pad of the same size
+xcn2 out1 b2 cap_cmim w=2.6u l=2.6u
+xcp1 b1 vss cap_cmim w=2.6u l=2.6u
+
+* DACS
+* DAC1 corrects imbalance only: LSB 0.1 mA
+xdac1 dn1 t1_3 t1_2 t1_1 t1_0 nb vdd12 vss dac4 lsb=1
+* hv nmos: an npn here would see up to 1.7 V VCE with the DAC off at ff
+xmc1 out1 vcd1 dn1 vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.3p ad=1.8p ps=23.2u pd=12u
+* DAC2 restores the junction: LSB 0.4 mA
+xdac2 dn2 t2_3 t2_2 t2_1 t2_0 nb vdd12 vss dac4 lsb=4
+* npn for its small collector capacitance at OUT2; 6 mA at most
+xqc2 out2 vcd2 dn2 vss npn13G2 Nx=4
+xmkd dn2 nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+.ends eam_core

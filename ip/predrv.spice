@@ -1,0 +1,27 @@
+* Emitter-follower predriver on VBIAS1 driving the pair bases.
+.subckt predrv inp inn outp outn nb nk vpark vbias1 vss
+
+* FOLLOWERS
+* the bypassed 50 Ohm drops 0.2 V, which keeps VCE below 1.4 V at the VBIAS1-high crossing
+xrcp vbias1 colp vss rppd w=10u l=1.65u
+xrcn vbias1 coln vss rppd w=10u l=1.65u
+xcbp colp vss cap_cmim w=20u l=20u
+xcbn coln vss cap_cmim w=20u l=20u
+xqfp colp inp outp vss npn13G2 Nx=3
+xqfn coln inn outn vss npn13G2 Nx=3
+
+* SINKS
+* 4 mA each; 100 Ohm above the lv sink keeps its drain below 1.2 V at ff
+xrep outp sp vss rppd w=5u l=1.85u
+xren outn sn vss rppd w=5u l=1.85u
+xmsp sp nb vss vss sg13_lv_nmos w=3u l=0.2u m=40 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmsn sn nb vss vss sg13_lv_nmos w=3u l=0.2u m=40 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+
+* POWER-DOWN KEEPERS
+* inputs parked at VPARK and microamp sinks from the always-on line keep the followers biased
+* when disabled; the sinks sit below the 100 Ohm, where the enabled level suits an lv device
+xmkp sp nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmkn sn nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xrkp inp vpark vss rppd w=0.5u l=38u
+xrkn inn vpark vss rppd w=0.5u l=38u
+.ends predrv

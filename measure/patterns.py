@@ -1,0 +1,44 @@
+"""Bit patterns shared by the source generator and the measurements."""
+
+import numpy as np
+
+PRBS7_PERIOD = 127
+RUN = 31
+
+
+def prbs7(count=PRBS7_PERIOD):
+    """PRBS7 from x^7 + x^6 + 1, register seeded with all ones."""
+    register = [1] * 7
+    bits = []
+    for _ in range(count):
+        new = register[6] ^ register[5]
+        bits.append(register[6])
+        register = [new] + register[:6]
+    return np.array(bits, dtype=int)
+
+
+def runs():
+    """One PRBS7 period, 31 ones, 31 zeros, then PRBS7 again for 16 bits."""
+    period = prbs7()
+    return np.concatenate([period, np.ones(RUN, int), np.zeros(RUN, int), period[:16]])
+
+
+def run_starts():
+    """Index of the first bit of each long run in runs()."""
+    return [PRBS7_PERIOD, PRBS7_PERIOD + RUN]
+
+
+def repeat(bits, count):
+    """bits repeated and cut to count."""
+    return np.resize(np.asarray(bits, dtype=int), count)
+
+
+PATTERNS = {"prbs7": lambda count: repeat(prbs7(), count),
+            "runs": lambda count: repeat(runs(), count)}
+
+
+def pattern(name, count):
+    try:
+        return PATTERNS[name](count)
+    except KeyError:
+        raise ValueError(f"unknown pattern {name}; known: {', '.join(PATTERNS)}") from None

@@ -1,0 +1,8 @@
+* Device finder case: an include that does not exist
+
+.include devices_lib/absent.spice
+
+.subckt soutx INP OUT VSS
+xq1 out inp 0 0 npn13G2
+xm1 out inp 0 0 sg13_lv_nmos w=1u l=0.13u
+.ends

@@ -1,0 +1,87 @@
+# soutx
+
+soutx is a DC-coupled differential driver for a lumped GeSi electro-absorption modulator (EAM), a
+hard macro on IHP SG13G2 for a 40 Gb/s NRZ optical transmitter. It takes 200 mVppd from a 50 Ohm
+line and drives the modulator junction through two pads and 200 pH bondwires, while sinking up to
+2 mA of photocurrent. The two 50 Ohm output loads hang from unequal rails (VBIAS1 = 2.5 V, VBIAS2
+= 1.7 V), so the rail difference reverse-biases the junction without a bias-T and the photocurrent
+flows through the loads. Two 4-bit current DACs sink DC current at the outputs to restore the
+junction bias and to correct arm imbalance. The technique follows "70 Gb/s Low-Power DC-Coupled NRZ
+Differential Electro-Absorption Modulator Driver in 55 nm SiGe BiCMOS" (Journal of Lightwave
+Technology, 2019), sections III-C and IV.
+
+This is the first transistor-level cut. Every block is a hand-written SPICE subcircuit on the kit's
+devices, and the whole driver works at every corner of the sign-off. The Verilog-A model, the
+drawn output stage and the datasheet are not built yet (see `signoff/pending`).
+
+## Block diagram
+
+```
+            VBIAS1 - header - coils (Q 10, outside the core)
+ IN+/- -50R->VBIAS2- INBUF ---------> PREDRV ----------> EAM_CORE -OUT1 (cathode)- 200 pH -+
+   (terminations)    degenerated      followers on       npn pair, 9 mA tail, cascode      EAM
+                     npn pair and     VBIAS1, B =        over Q1, cmim neutralization,     bench
+                     cascodes         VBIAS2 - 0.45 V    50R loads, DAC1, DAC2 -OUT2 (anode)- 200 pH -+
+ IREF, EN -> BIAS: master mirror, enabled NB line, level shifter, B-level loop, cascode bases,
+                   power-down parking
+ T1[3:0] -> DAC1 (sinks at OUT1)     T2[3:0] -> DAC2 (sinks at OUT2)
+```
+
+| block | file | contents |
+|---|---|---|
+| inbuf | `ip/inbuf.spice` | 50 Ohm terminations to VBIAS2, npn pair (Nx=3) with split 28 Ohm degeneration and common-base cascodes, 97 Ohm loads, hv pmos header |
+| coil | `ip/coil.spice` | 150 pH shunt-peaking coil with the series R for Q = 10 at 20 GHz |
+| predrv | `ip/predrv.spice` | two npn followers (Nx=3) with bypassed 50 Ohm collector resistors and 4 mA sinks |
+| eam_core | `ip/eam_core.spice` | Q1/Q2 (Nx=6) on a 9 mA lv nmos tail, cascode over Q1, 50 Ohm rppd loads, neutralization, DAC1 and DAC2 with their cascodes |
+| dac4 | `ip/dac4.spice` | 4-bit binary sink of 0.1 mA lv units switched at their gates |
+| bias | `ip/bias.spice` | master diode, NB line, EN level shifter, cascode and DAC bases, B-level loop, parking |
+| soutx | `ip/soutx.spice` | top level with coils and estimated wire loads |
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| INP, INN | in | CM = VBIAS2 | data; INP - INN > 0 drives the junction to more reverse bias |
+| OUT1, OUT2 | out | about 2.15 V and 1.40 V mean | OUT1 to the EAM cathode, OUT2 to the anode |
+| EN | in | 1.2 V CMOS | high: enabled |
+| T1_3..T1_0, T2_3..T2_0 | in | 1.2 V CMOS | binary trims of DAC1 (LSB 0.1 mA) and DAC2 (LSB 0.4 mA); mid code 8 |
+| IREF | in | about 0.6 V | 50 uA sourced into the pin, enabled or not |
+| VBIAS1, VBIAS2, VDD12, VSS | supply | 2.5, 1.7, 1.2, 0 V | each within 5 %; 0 to 95 C |
+
+Power-up sequence: VBIAS1 not later than VBIAS2, and EN low until the rails are up. The staggered
+power-up runs that check this are not built yet.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs ngspice 45, the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`, Python 3 with numpy,
+scipy, matplotlib and pytest, and `signoff`, the sign-off command installed on the project's
+machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure is on the pending list.
+
+Run the 40 Gb/s eye at the typical corner, printed and plotted to `build/eye40_tt.png`:
+
+    make eye
+
+Run the tests, then `signoff run` on each configuration in `signoff/`, then print the pending list:
+
+    make check
+
+Other targets: `make tables` (sizing tables and their plots), `make sources` (the PRBS sources in
+`bench/lib/`), `make probes` (the list of device nodes that the stress benches save, made from the
+netlist).
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `ip/` | the subcircuits |
+| `bench/` | plain ngspice decks, one a bench; `bench/lib/` holds the EAM load, the sources and their generator, and the generated probe list |
+| `measure/` | eye, drift, settling, overshoot and device-stress measurements |
+| `sizing/` | fT and gm/ID tables from ngspice sweeps (`sizing/tables/`, `doc/plots/`) |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review table, design failures, plots |
