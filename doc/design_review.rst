@@ -106,3 +106,59 @@ First review
      - None; the row stays a printed stretch row.
      - ``bandwidth`` stretch row
      - covered
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. Each was run on the schematic with the
+shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 14
+     - The B-level loop runs out of range when VBIAS1 and VBIAS2 move apart in opposite
+       directions. At VBIAS1 = 2.375 V with VBIAS2 = 1.785 V the buffer loads may drop only about
+       0.1 V, and at 2.625 V with 1.615 V they must drop over 0.6 V. The eye rows use tracking
+       rails only, so they pass.
+     - high
+     - Not fixed. The loop's tail range was widened to about 2 to 8.5 mA and the reference became a
+       ratio of VBIAS2, but the buffer's swing and its common-mode drop come from the same loads,
+       so the range needed is out of reach of a tail-current loop. The suggested cure (a loop on a
+       shared element above both loads, such as the header) is the next step.
+     - own row ``b_level`` (``blevel`` operating point at the four rail crossings, every corner)
+     - open, listed
+   * - 15
+     - The planned power-down leaves Q2 with 1.7 V and the followers with 2.5 V of VCE once the
+       disabled state has settled.
+     - high
+     - The follower bases are parked at about VBIAS1 - 0.65 V and microamp keepers hold the
+       follower outputs and the pair emitters, so every VCE stays below 1.5 V when disabled.
+     - own row ``vce_disabled`` (``idle`` at 95 C, every corner); ``vce_peak`` covers the
+       disabling edge in ``stress``
+     - fixed
+   * - 16
+     - With the cascode base at VBIAS1 - 0.45 V, Q1's collector junction is forward-biased by
+       0.46 V at VBIAS1 = 2.375 V, VBIAS2 = 1.785 V, 0 C, and nothing fails on it.
+     - high
+     - Cascode base at VBIAS1 - 0.3 V (measured 0.25 V below VBIAS1 at tt). The own row
+       ``vcb_forward`` fails the stress bench on any npn13G2 forward-biased beyond 0.3 V, and runs
+       at both VBIAS2 extremes, which includes this crossing at ss_cold.
+     - own row ``vcb_forward``
+     - open, listed: the row is missed, mostly by the input buffer at the enabling edge
+   * - 17
+     - The bloop overshoot figure reads 1000 % for a good loop with a monotonic return, and is
+       undefined for a short kick.
+     - medium
+     - The bench injects a current step, and ``measure.bloop`` takes the excursion beyond the final
+       value on the side opposite the initial peak, over the initial peak's distance from the final
+       value.
+     - ``bias_loop_stability`` row; known-answer tests in ``tests/test_bloop.py``
+     - fixed

@@ -55,3 +55,49 @@ A first cut of the input buffer left out the common-base cascodes. With the coll
 VBIAS2 + 0.45 V and the emitters a VBE below VBIAS2, the pair's VCE reached 1.45 V at tt, and the
 colder corners would pass 1.5 V. Fix: the cascodes of the plan, based at VBIAS2 + 0.65 V, which
 leave the pair near 0.6 V.
+
+Enabling edge ahead of the header
+---------------------------------
+The NB line and the inbuf tail came up about 1 ns before the header, which has a 1 pF gate. The
+tail pulled the buffer outputs down to 0.6 V, B followed, and a follower reached 1.74 V of VCE in
+the stress bench at tt. Wider drivers on the header gate alone still left a dip, because the gate's
+fall couples into the parked buffer outputs. Fix: the header gate itself holds NIT and NB low, so
+the tail and the follower sinks start only once the header is on (1.51 V, then 1.43 V with the
+parking level below).
+
+Disabling edge above VBIAS1
+---------------------------
+When EN fell, the tail stopped before the header opened, the buffer outputs rose to VBIAS1, and
+the header gate's last 0.6 V of swing kicked them further, to 2.74 V. VCI meanwhile fell to VBIAS2,
+so an input cascode reached 1.70 V of VCE at ff_cold. Fix: 1.3 pF on HDR, and the VCI divider's
+switch at its VBIAS2 end, so that VCI rises to VBIAS1 when disabled.
+
+Reference that moved with the resistor corner
+---------------------------------------------
+VBIAS2 - 0.45 V made as a mirrored current through an rppd came out at VBIAS2 - 0.39 V at ss_cold.
+Fix: a ratio of two rppd, 0.735 VBIAS2, within 25 mV of VBIAS2 - 0.45 V over the rail range.
+
+Loop range too high at the bottom
+---------------------------------
+At ss_cold the B-level loop sat at its lowest tail current, 3.7 mA, with B 48 mV below the
+reference. Fix: 0.225 mA fixed plus up to 0.6 mA from the loop on the NIT diode (about 2 to
+8.5 mA of tail), and 7.5 kOhm error-pair loads, whose swing turns the follower fully off.
+
+Operating point at ss_hot
+-------------------------
+After the reference and VCI changes the enabled operating point at ss_hot stopped converging,
+with a NaN in an npn's self-heating network. Fix: rshunt = 1e12 in the sign-off's SPICE options.
+The disabled operating point with 2 mA of photocurrent did not converge at ss_hot either. Fix: the
+enable bench ramps the photocurrent in over the first 2 ns, while the driver is still disabled.
+
+Thin eye margin at ss_hot
+-------------------------
+With Q1, Q2 and the cascode at Nx=6 the eye at ss_hot was 0.609 V against the 0.6 V limit. Nx=4
+gave 0.553 V and Nx=8 0.633 V, so the stage uses Nx=8. A 10 mA tail gave 0.655 V, but the
+specification sets the tail at 9 mA.
+
+Overshoot read from the level before the step
+---------------------------------------------
+At ss_cold, where the loop then sat at the end of its range, ``measure.bloop`` took the level just
+before the step as the initial peak and read 31 %. Fix: the initial peak is the largest excursion
+from the pre-step level, and a response that only creeps towards its final value reads 0 %.

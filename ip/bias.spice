@@ -61,9 +61,10 @@ xmref refb enh vss vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 * pair-base common mode
 xrs1 b1 bcm vss rppd w=0.5u l=9.6u
 xrs2 b2 bcm vss rppd w=0.5u l=9.6u
-* error pair, 0.1 mA tail, resistive loads: both collectors near 1.45 V keep VCB >= 0
-xrla vbias2 eaa vss rppd w=0.5u l=9.6u
-xrlb vbias2 eab vss rppd w=0.5u l=9.6u
+* error pair, 0.1 mA tail, 7.5 kOhm loads: the output swings 0.75 V, enough to turn the follower
+* off, while the collectors stay within 0.3 V below the bases
+xrla vbias2 eaa vss rppd w=0.5u l=14.4u
+xrlb vbias2 eab vss rppd w=0.5u l=14.4u
 xqa eaa bcm ee vss npn13G2 Nx=1
 xqb eab ref ee vss npn13G2 Nx=1
 * the hv device keeps the lv tail below 0.6 V when disabled, when the emitters follow VBIAS2
@@ -104,7 +105,7 @@ xcci vci vss cap_cmim w=20u l=20u
 * about VBIAS1 - 0.65 V at 10 uA: parks the follower bases so that the followers and the pair
 * stay below 1.5 V of VCE when disabled. Hot, with VBIAS1 high, B then sits above 1.32 V on the
 * lv follower sinks.
-xrpk vbias1 vpark vss rppd w=0.5u l=85u
+xrpk vbias1 vpark vss rppd w=0.5u l=95u
 xhpk vpark vdd12 spk vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmpk spk nk vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 .ends bias

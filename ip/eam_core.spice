@@ -10,11 +10,12 @@ xrl1 vbias1 out1 vss rppd w=10u l=1.65u
 xrl2 vbias2 out2 vss rppd w=10u l=1.65u
 
 * SWITCHING PAIR AND CASCODE
-* Nx=6: 9 mA is 1.5 mA a finger, near the fT peak
-xq1 c1 b1 te vss npn13G2 Nx=6
-xq2 out2 b2 te vss npn13G2 Nx=6
+* Nx=8: 1.1 mA a finger when on, below the tables' fT peak (2.56 mA a finger) but the best eye at
+* ss_hot: 0.63 V against 0.61 V with Nx=6 and 0.55 V with Nx=4
+xq1 c1 b1 te vss npn13G2 Nx=8
+xq2 out2 b2 te vss npn13G2 Nx=8
 * base at VBIAS1 - 0.3 V splits the forward bias between Q1 and the cascode at a rail crossing
-xqc out1 vcas c1 vss npn13G2 Nx=6
+xqc out1 vcas c1 vss npn13G2 Nx=8
 
 * TAIL
 * 90 units of 0.1 mA; VDS >= 0.15 V keeps it saturated at a data crossing
@@ -23,9 +24,10 @@ xmt te nb vss vss sg13_lv_nmos w=3u l=0.2u m=90 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmkt te nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * NEUTRALIZATION
-* Cn(OUT1 -> B2) about Cbc of Q2; Q1's Miller is small under its cascode, so B1 gets a pad of the same size
-xcn2 out1 b2 cap_cmim w=2.6u l=2.6u
-xcp1 b1 vss cap_cmim w=2.6u l=2.6u
+* Cn(OUT1 -> B2) about Cbc of Q2; Q1's Miller is small under its cascode, so B1 gets a pad of the
+* same size. 7 fF: the eye at ss_hot moved by under 10 mV between 7 and 19 fF
+xcn2 out1 b2 cap_cmim w=2u l=2u
+xcp1 b1 vss cap_cmim w=2u l=2u
 
 * DACS
 * DAC1 corrects imbalance only: LSB 0.1 mA

@@ -53,7 +53,42 @@ power-up runs that check this are not built yet.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistor netlists with estimated wire loads, no extracted
+layout), from `signoff run signoff/soutx.toml` on 2026-12-20, at the four sign-off corners: tt
+(27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold (ss, rails -5 %, 0 C) and ff_cold
+(ff, rails +5 %, 0 C). The worst corner is given. None comes from the model, which is not built
+yet.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| eye height, 40 Gb/s, 2 mA photocurrent | >= 0.6 V | 0.630 V (0.777 V at tt) | ss_hot | met |
+| eye height, 5 mismatch samples | >= 0.6 V | 0.734 V | tt, sample 1 | met |
+| eye width, 40 Gb/s | >= 0.6 UI | 0.944 UI | ss_hot | met |
+| junction drift over 31 identical bits | <= 20 mV | 7.2 mV | ff_cold | met |
+| peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.567 V | ss_cold, VBIAS2 = 1.785 V | missed (pending) |
+| total power | <= 110 mW | 63.8 mW | tt | met |
+| disabled current at 95 C | <= 200 uA | 104 uA | ff_cold | met |
+| enable to a settled eye | <= 20 ns | 11.9 ns | ss_cold | met |
+| bit errors at tt / every corner | 0 | 0 | all | met |
+| ringing 1 to 3 ns after a kick | <= 5 mV | 0.005 mV | ff_cold | met |
+| B-level loop overshoot | <= 20 % | 0.65 % | ff_cold | met |
+| junction step after power-up | >= 0.6 V | 0.748 V | ss_cold | met |
+| model against transistors | <= 10 % | | | not built (pending) |
+| bandwidth (stretch) | >= 30 GHz | 18.4 GHz (69.5 GHz at tt) | ss_hot | missed, printed only |
+| eye width at 50 Gb/s (stretch) | >= 0.5 UI | 0.900 UI | ss_cold | met |
+
+The project's own rows, with the plan's bounds:
+
+| row | bound | worst figure | where | status |
+|---|---|---|---|---|
+| forward VCB of any npn13G2 in the stress sequence | <= 0.3 V | 0.776 V | ff_cold, VBIAS2 = 1.785 V | missed (pending) |
+| voltage across any lv MOS in the stress sequence | <= 1.32 V | 2.04 V | ff_cold, VBIAS2 = 1.615 V | missed (pending) |
+| VCE of any npn13G2, settled disabled state, 95 C | <= 1.5 V | 1.312 V | ff_cold | met |
+| voltage across any lv MOS, settled disabled state, 95 C | <= 1.32 V | 1.312 V | ff_cold | met |
+| B level at the four rail crossings | within 50 mV | +233 mV | ss_hot, 2.625 V / 1.615 V | missed (pending) |
+
+The planted fault (the buffer outputs crossed at the predriver) is caught by the bit-error row at
+tt. The whole sign-off run took about 10 minutes of wall time on 8 cores.
 
 ## Use
 
