@@ -6,11 +6,11 @@ EYE_RUN := build/signoff/soutx.sim.eye40/spec/eye40/tt
 
 all: check
 
-# 40 Gb/s eye at typical, printed and plotted
+# 40 Gb/s eye at typical, printed and plotted for the README
 eye:
 	signoff sim signoff/soutx.toml eye40 --corner tt --samples 0
-	$(PYTHON) -m measure.eye $(EYE_RUN)/eye40.raw --rate 40e9 --pattern prbs7 --plot build/eye40_tt.png
-	@echo "eye plot: build/eye40_tt.png"
+	$(PYTHON) -m measure.eye $(EYE_RUN)/eye40.raw --rate 40e9 --pattern prbs7 --plot doc/plots/eye40_tt.png
+	@echo "eye plot: doc/plots/eye40_tt.png"
 
 # sizing tables from ngspice sweeps
 tables:

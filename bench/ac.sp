@@ -13,6 +13,7 @@ xdut inp inn out1 out2 en t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 iref vbias1 vb
 xload out1 out2 ctl eam_load
 vctl ctl 0 2
 
+.save v(xload.kc) v(xload.ka)
 .control
 ac dec 40 100meg 200g
 let gain = db(v(xload.kc) - v(xload.ka))

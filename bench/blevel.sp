@@ -19,6 +19,5 @@ let b_offset_mv = 1000 * ((v(xdut.b1) + v(xdut.b2)) / 2 - v(vbias2) + 0.45)
 let tail_ma = 1000 * @n.xdut.xin.xmt.nsg13_lv_nmos[ids]
 echo "b_offset_mv = $&b_offset_mv"
 echo "tail_ma = $&tail_ma"
-print v(xdut.nit) v(xdut.xbias.eab) v(xdut.xbias.ftop) v(xdut.hdr) v(xdut.bufp) v(xdut.bufn) v(xdut.xbias.ref) v(xdut.xbias.bcm)
 .endc
 .end

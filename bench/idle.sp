@@ -1,4 +1,4 @@
-idle: disabled, photocurrent off, input static; rail current over the last 20 ns, and the disabled-state stress
+idle: disabled, photocurrent off, static input; rail current and device stress after 80 ns
 .include ip/soutx.spice
 .include bench/lib/eam_load.spice
 .include bench/lib/rails.spice

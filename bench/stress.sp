@@ -1,4 +1,4 @@
-stress: enable, long runs, photocurrent 0 to 2 mA, trims 8 -> 0 -> 15, disable; every npn and lv MOS probed
+stress: enable, long runs, photocurrent 0 to 2 mA, trims 8, 0, 15, disable; all npn and lv MOS
 .include ip/soutx.spice
 .include bench/lib/eam_load.spice
 .include bench/lib/src_runs_40g_long.spice

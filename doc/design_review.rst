@@ -130,9 +130,12 @@ shortest bench that shows it.
        rails only, so they pass.
      - high
      - Not fixed. The loop's tail range was widened to about 2 to 8.5 mA and the reference became a
-       ratio of VBIAS2, but the buffer's swing and its common-mode drop come from the same loads,
-       so the range needed is out of reach of a tail-current loop. The suggested cure (a loop on a
-       shared element above both loads, such as the header) is the next step.
+       ratio of VBIAS2, which brought B from -216 mV to -79 mV at the low crossing. The rest is
+       out of reach of any loop on this stack: the buffer outputs must sit at B + VBE = VBIAS2 +
+       0.5 V, so at VBIAS1 - VBIAS2 = 0.59 V and 0 C the loads and header may drop only 0.09 V,
+       and a loop on the header would leave the buffer about 0.3 Vppd of swing. It needs a
+       predriver that shifts the level down, or a narrower rail difference. Until then Q2 reaches
+       1.567 V of VCE at ss_cold with VBIAS2 = 1.785 V, and ``vce_peak`` is pending there.
      - own row ``b_level`` (``blevel`` operating point at the four rail crossings, every corner)
      - open, listed
    * - 15
@@ -148,11 +151,13 @@ shortest bench that shows it.
      - With the cascode base at VBIAS1 - 0.45 V, Q1's collector junction is forward-biased by
        0.46 V at VBIAS1 = 2.375 V, VBIAS2 = 1.785 V, 0 C, and nothing fails on it.
      - high
-     - Cascode base at VBIAS1 - 0.3 V (measured 0.25 V below VBIAS1 at tt). The own row
-       ``vcb_forward`` fails the stress bench on any npn13G2 forward-biased beyond 0.3 V, and runs
-       at both VBIAS2 extremes, which includes this crossing at ss_cold.
+     - Cascode base at VBIAS1 - 0.35 V. In the stress bench at ss_cold with VBIAS2 = 1.785 V,
+       Q1's VCB stays above -0.20 V and the cascode's above -0.24 V. The own row ``vcb_forward``
+       fails the stress bench on any npn13G2 forward-biased beyond 0.3 V, at both VBIAS2
+       extremes, which includes this crossing at ss_cold.
      - own row ``vcb_forward``
-     - open, listed: the row is missed, mostly by the input buffer at the enabling edge
+     - Q1 fixed; the row is still missed, by the input stage when disabled and at the enabling
+       edge, and by Q2 where B sits high (listed)
    * - 17
      - The bloop overshoot figure reads 1000 % for a good loop with a monotonic return, and is
        undefined for a short kick.

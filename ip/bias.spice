@@ -33,14 +33,15 @@ xmnbo nb enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmnbh nb hdrg vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 
 * CASCODE BASE
-* VBIAS1 - 0.3 V: 1 kOhm carrying 0.3 mA; the cascode's base current costs about 20 mV
-xrcas vbias1 vcas vss rppd w=2u l=7.3u
+* about VBIAS1 - 0.35 V: 1.3 kOhm carrying three units, and the cascode's base current. This
+* splits the forward bias between Q1 and the cascode (near -0.2 V each at the low rail crossing)
+xrcas vbias1 vcas vss rppd w=2u l=10u
 xccas vcas vbias1 cap_cmim w=20u l=20u
 xhcas vcas vdd12 scas vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.3p ad=1.8p ps=23.2u pd=12u
 xmcas scas nb vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 
 * DAC CASCODE BASES
-* VCD1: switched divider from VBIAS1, about 1.5 V, and 0 V when disabled so that no lv unit
+* VCD1: switched divider from VBIAS1, about 1.6 V, and 0 V when disabled so that no lv unit
 * under the hv cascode sees more than 1.2 V
 xmsd vtop enhb vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=4 as=3p ad=3p ps=20.6u pd=20.6u
 xrd1 vtop vcd1 vss rppd w=0.5u l=16u
@@ -93,18 +94,19 @@ xmhg hdrg enh vss vss sg13_hv_nmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u pd=20.
 xmhgo hdrg enh vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=4 as=3p ad=3p ps=20.6u pd=20.6u
 
 * INBUF CASCODE BASE
-* VBIAS2 + 0.65 V from a divider between the rails, so that the pair and its cascode each take
-* about 0.3 V of forward bias. The switch is at the VBIAS2 end: disabled, VCI rises to VBIAS1 and
-* holds the cascode emitters high while the buffer outputs float up after the tail turns off
+* about VBIAS2 + 0.68 V from a divider between the rails, so that the pair and its cascode
+* each take about 0.3 V of forward bias. The switch is at the VBIAS2 end: disabled, VCI rises to
+* VBIAS1 and holds the cascode emitters high while the buffer outputs float up after the tail
+* turns off
 xrci1 vbias1 vci vss rppd w=1u l=1.8u
 xrci2 vci cibot vss rppd w=1u l=10u
 xmsci vbias2 enhb cibot vbias1 sg13_hv_pmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 xcci vci vss cap_cmim w=20u l=20u
 
 * POWER-DOWN PARKING LEVEL
-* about VBIAS1 - 0.65 V at 10 uA: parks the follower bases so that the followers and the pair
-* stay below 1.5 V of VCE when disabled. Hot, with VBIAS1 high, B then sits above 1.32 V on the
-* lv follower sinks.
+* about VBIAS1 - 0.75 V at 10 uA: parks the follower bases so that the followers and the pair
+* stay below 1.5 V of VCE when disabled. Hot, with VBIAS1 high, B comes within 10 mV of the
+* 1.32 V that the lv follower sinks allow
 xrpk vbias1 vpark vss rppd w=0.5u l=95u
 xhpk vpark vdd12 spk vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmpk spk nk vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.15p ad=0.15p ps=1.6u pd=1.6u

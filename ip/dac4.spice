@@ -8,7 +8,7 @@ xsw1 t1 nb g1 vdd12 vss dacbit
 xsw0 t0 nb g0 vdd12 vss dacbit
 
 * UNIT SINKS
-* 0.1 mA a unit, the tail's density; lsb counts units
+* 0.1 mA a unit, the tail's density (3u/0.2u); lsb counts units
 xmu3 dn g3 vss vss sg13_lv_nmos w=3u l=0.2u m={8*lsb} as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmu2 dn g2 vss vss sg13_lv_nmos w=3u l=0.2u m={4*lsb} as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmu1 dn g1 vss vss sg13_lv_nmos w=3u l=0.2u m={2*lsb} as=0.9p ad=0.9p ps=6.6u pd=6.6u

@@ -18,7 +18,8 @@ xq2 out2 b2 te vss npn13G2 Nx=8
 xqc out1 vcas c1 vss npn13G2 Nx=8
 
 * TAIL
-* 90 units of 0.1 mA; VDS >= 0.15 V keeps it saturated at a data crossing
+* 90 units of 0.1 mA. A unit (3u/0.2u, 33 uA/um) sits between gm/ID 5 and 10 of the sizing
+* tables, with VDSAT near 0.2 V; the pair emitters stay above 0.4 V at tt
 xmt te nb vss vss sg13_lv_nmos w=3u l=0.2u m=90 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 * keeper: holds the emitters up when disabled, so that Q2 never sees the whole VBIAS2
 xmkt te nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u

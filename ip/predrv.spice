@@ -7,6 +7,8 @@ xrcp vbias1 colp vss rppd w=10u l=1.65u
 xrcn vbias1 coln vss rppd w=10u l=1.65u
 xcbp colp vss cap_cmim w=20u l=20u
 xcbn coln vss cap_cmim w=20u l=20u
+* Nx=3: 1.3 mA a finger at 4 mA, half the tables' fT peak current; a larger
+* device would load the buffer outputs
 xqfp colp inp outp vss npn13G2 Nx=3
 xqfn coln inn outn vss npn13G2 Nx=3
 

@@ -1,3 +1,4 @@
+import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -15,6 +16,26 @@ HIGH = MAX_DELAY + 2.0  # highest sampling delay looked at, UI
 
 class MeasureError(Exception):
     pass
+
+
+# COMMAND LINE
+
+def parser(program, description):
+    """Arguments that every waveform measurement takes."""
+    parser = argparse.ArgumentParser(prog=program, description=description)
+    parser.add_argument("raw", help="ngspice raw file")
+    parser.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
+    parser.add_argument("--vector", default="vj")
+    parser.add_argument("--t0", type=float, default=0.0, help="start of bit 0 at the source, s")
+    return parser
+
+
+def waveform(args, others=()):
+    """Unit interval, time, the measured vector and any others named."""
+    if not args.rate > 0:
+        raise MeasureError("the bit rate must be positive")
+    time, vectors = load(args.raw, [args.vector, *others])
+    return 1 / args.rate, time, vectors[args.vector], vectors
 
 
 # RAW FILE

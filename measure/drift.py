@@ -1,4 +1,3 @@
-import argparse
 import sys
 
 import numpy as np
@@ -10,20 +9,11 @@ FIRST, LAST = 4, 31  # bits of a run looked at, 1-based
 
 
 def parse(argv):
-    parser = argparse.ArgumentParser(prog="drift", description="Level drift over the long runs of the runs pattern.")
-    parser.add_argument("raw", help="ngspice raw file")
-    parser.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
-    parser.add_argument("--vector", default="vj")
-    parser.add_argument("--t0", type=float, default=0.0, help="start of bit 0 at the source, s")
-    return parser.parse_args(argv)
+    return common.parser("drift", "Level drift over the long runs of the runs pattern.").parse_args(argv)
 
 
 def measure(args):
-    if not args.rate > 0:
-        raise MeasureError("the bit rate must be positive")
-    ui = 1 / args.rate
-    time, vectors = common.load(args.raw, [args.vector])
-    values = vectors[args.vector]
+    ui, time, values, _ = common.waveform(args)
 
     # Every usable bit goes into the correlation, because the PRBS7 period that opens
     # the pattern is what pins the delay between the long runs.

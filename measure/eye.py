@@ -1,4 +1,3 @@
-import argparse
 import sys
 
 import numpy as np
@@ -8,25 +7,17 @@ from measure.common import MeasureError
 
 
 def parse(argv):
-    parser = argparse.ArgumentParser(prog="eye", description="Eye height, width and bit errors of a transient.")
-    parser.add_argument("raw", help="ngspice raw file")
-    parser.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
+    parser = common.parser("eye", "Eye height, width and bit errors of a transient.")
     parser.add_argument("--pattern", default="prbs7", choices=sorted(patterns.PATTERNS))
-    parser.add_argument("--vector", default="vj")
-    parser.add_argument("--t0", type=float, default=0.0, help="start of bit 0 at the source, s")
     parser.add_argument("--discard", type=int, default=patterns.PRBS7_PERIOD, help="leading bits left out")
     parser.add_argument("--plot", metavar="FILE.png", help="draw the folded eye")
     return parser.parse_args(argv)
 
 
 def measure(args):
-    if not args.rate > 0:
-        raise MeasureError("the bit rate must be positive")
     if args.discard < 0:
         raise MeasureError("the discarded bit count cannot be negative")
-    ui = 1 / args.rate
-    time, vectors = common.load(args.raw, [args.vector])
-    values = vectors[args.vector]
+    ui, time, values, _ = common.waveform(args)
 
     indices = common.usable_bits(time, args.t0, ui, first=args.discard)
     if indices.size < patterns.PRBS7_PERIOD:

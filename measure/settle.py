@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 
@@ -12,21 +11,13 @@ LIMIT = 0.05  # of the final eye height
 
 
 def parse(argv):
-    parser = argparse.ArgumentParser(prog="settle", description="Time from enable to a settled eye.")
-    parser.add_argument("raw", help="ngspice raw file")
-    parser.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
-    parser.add_argument("--vector", default="vj")
+    parser = common.parser("settle", "Time from enable to a settled eye.")
     parser.add_argument("--enable", default="en")
-    parser.add_argument("--t0", type=float, default=0.0, help="start of bit 0 at the source, s")
     return parser.parse_args(argv)
 
 
 def measure(args):
-    if not args.rate > 0:
-        raise MeasureError("the bit rate must be positive")
-    ui = 1 / args.rate
-    time, vectors = common.load(args.raw, [args.vector, args.enable])
-    values = vectors[args.vector]
+    ui, time, values, vectors = common.waveform(args, [args.enable])
     enabled = common.rising_crossing(time, vectors[args.enable])
     if enabled is None:
         raise MeasureError(f"{args.enable} has no rising edge")

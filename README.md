@@ -61,9 +61,9 @@ yet.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| eye height, 40 Gb/s, 2 mA photocurrent | >= 0.6 V | 0.630 V (0.777 V at tt) | ss_hot | met |
+| eye height, 40 Gb/s, 2 mA photocurrent | >= 0.6 V | 0.631 V (0.777 V at tt) | ss_hot | met |
 | eye height, 5 mismatch samples | >= 0.6 V | 0.734 V | tt, sample 1 | met |
-| eye width, 40 Gb/s | >= 0.6 UI | 0.944 UI | ss_hot | met |
+| eye width, 40 Gb/s | >= 0.6 UI | 0.942 UI | ss_hot | met |
 | junction drift over 31 identical bits | <= 20 mV | 7.2 mV | ff_cold | met |
 | peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.567 V | ss_cold, VBIAS2 = 1.785 V | missed (pending) |
 | total power | <= 110 mW | 63.8 mW | tt | met |
@@ -75,7 +75,7 @@ yet.
 | junction step after power-up | >= 0.6 V | 0.748 V | ss_cold | met |
 | model against transistors | <= 10 % | | | not built (pending) |
 | bandwidth (stretch) | >= 30 GHz | 18.4 GHz (69.5 GHz at tt) | ss_hot | missed, printed only |
-| eye width at 50 Gb/s (stretch) | >= 0.5 UI | 0.900 UI | ss_cold | met |
+| eye width at 50 Gb/s (stretch) | >= 0.5 UI | 0.899 UI | ss_cold | met |
 
 The project's own rows, with the plan's bounds:
 
@@ -88,7 +88,28 @@ The project's own rows, with the plan's bounds:
 | B level at the four rail crossings | within 50 mV | +233 mV | ss_hot, 2.625 V / 1.615 V | missed (pending) |
 
 The planted fault (the buffer outputs crossed at the predriver) is caught by the bit-error row at
-tt. The whole sign-off run took about 10 minutes of wall time on 8 cores.
+tt. The whole sign-off run (`make check` in CI) took about 10 minutes of wall time on 8 cores;
+on a 2-core machine expect about 35 minutes.
+
+![40 Gb/s eye across the junction at tt, 2 mA photocurrent, from the schematic](doc/plots/eye40_tt.png)
+
+The eye above is the schematic at tt, drawn by `make eye` on 2026-12-20.
+
+## Design notes
+
+- The B-level loop compares the pair-base common mode with 0.735 VBIAS2, a ratio of two rppd
+  that is VBIAS2 - 0.45 V at 1.7 V. An npn error pair with resistive loads on VBIAS2 drives an hv
+  nmos follower into the inbuf tail's mirror diode, which also takes a fixed 0.225 mA, so the
+  tail stays within about 2 to 8.5 mA. The loop can't hold B at the rail crossings (see the
+  design review, finding 14).
+- The header gate sequences enable and disable. It holds the inbuf tail line and the NB line
+  low until the header is on, so no pre-charge switches were needed; the eye settles within
+  12 ns of EN.
+- DAC2 sits under an npn cascode (Nx=4) for its small collector capacitance. DAC1 (1.5 mA at
+  most) keeps an hv nmos cascode, because an npn on OUT1 would see 1.7 V of VCE with the DAC off
+  at ff.
+- When disabled, the follower bases are parked about 0.75 V below VBIAS1 and microamp keepers
+  from the always-on master line hold the emitters, so every VCE stays below 1.5 V.
 
 ## Use
 
@@ -97,7 +118,7 @@ scipy, matplotlib and pytest, and `signoff`, the sign-off command installed on t
 machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list.
 
-Run the 40 Gb/s eye at the typical corner, printed and plotted to `build/eye40_tt.png`:
+Run the 40 Gb/s eye at the typical corner, printed and plotted to `doc/plots/eye40_tt.png`:
 
     make eye
 
