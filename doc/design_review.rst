@@ -20,13 +20,14 @@ First review
      - Covered by
      - Status
    * - 1
-     - The VBIAS1 arm has no room for Q1 and its cascode: with DAC1 at 9 mA-class currents and the
-       cascode base near VBIAS1, VCB reaches -0.48 V, which the VBIC card barely shows.
+     - The VBIAS1 arm has no room for Q1 and its cascode: with 2.4 mA of DAC1 and the cascode base
+       at VBIAS1 - 0.17 V, OUT1 falls to 1.85 V and the cascode's VCB reaches -0.48 V, which the
+       VBIC card barely shows.
      - high
-     - DAC1 corrects imbalance only (mid 0.8 mA); cascode base at VBIAS1 - 0.3 V; B referred to
-       VBIAS2.
+     - DAC1 corrects imbalance only (mid 0.8 mA); cascode base at VBIAS1 - 0.35 V; B referred to
+       VBIAS2. In the stress bench at ss_cold Q1 and the cascode stay within -0.24 V.
      - ``stress`` prints the largest forward VCB of every npn13G2 (own row ``vcb_forward``)
-     - covered
+     - covered; the row is missed by other devices (listed)
    * - 2
      - Cross-coupled OUT2 -> B1 capacitance is positive feedback, because Q1's Cbc faces the quiet
        cascode emitter.
@@ -66,7 +67,7 @@ First review
      - B referred to VBIAS2 by the loop; follower collector resistor; ``vce_peak`` at both VBIAS2
        extremes.
      - ``vce_peak`` row (both VBIAS2 extremes, every corner)
-     - covered
+     - covered; missed at ss_cold with VBIAS2 = 1.785 V (1.567 V), finding 14 (listed)
    * - 8
      - The disabled state as written either lets the followers conduct milliamps or floats B onto
        the lv sinks.

@@ -1,5 +1,3 @@
-* Bias: master mirror from IREF, enabled distribution, level shifter, cascode and DAC bases,
-* the B-level loop and the power-down keepers.
 .subckt bias iref en b1 b2 nb nk nit hdrg vcas vci vcd1 vcd2 vpark vbias1 vbias2 vdd12 vss
 
 * MASTER

@@ -1,4 +1,3 @@
-* 4-bit binary current sink. The cascode that it sits under is placed with it in eam_core.
 .subckt dac4 dn t3 t2 t1 t0 nb vdd12 vss lsb=1
 
 * BIT SWITCHES

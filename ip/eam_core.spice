@@ -1,5 +1,3 @@
-* Output stage: npn pair on a 9 mA tail, 50 Ohm loads on unequal rails, cascode over Q1 only,
-* two current DACs restoring the junction bias.
 .include dac4.spice
 .subckt eam_core out1 out2 b1 b2 vcas vcd1 vcd2 nb nk t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0
 + vbias1 vbias2 vdd12 vss
@@ -14,7 +12,7 @@ xrl2 vbias2 out2 vss rppd w=10u l=1.65u
 * ss_hot: 0.63 V against 0.61 V with Nx=6 and 0.55 V with Nx=4
 xq1 c1 b1 te vss npn13G2 Nx=8
 xq2 out2 b2 te vss npn13G2 Nx=8
-* base at VBIAS1 - 0.3 V splits the forward bias between Q1 and the cascode at a rail crossing
+* base at VBIAS1 - 0.35 V splits the forward bias between Q1 and the cascode at a rail crossing
 xqc out1 vcas c1 vss npn13G2 Nx=8
 
 * TAIL
@@ -26,7 +24,7 @@ xmkt te nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * NEUTRALIZATION
 * Cn(OUT1 -> B2) about Cbc of Q2; Q1's Miller is small under its cascode, so B1 gets a pad of the
-* same size. 7 fF: the eye at ss_hot moved by under 10 mV between 7 and 19 fF
+* same size. About 6 fF: the eye at ss_hot moved by under 10 mV between 6 and 18 fF
 xcn2 out1 b2 cap_cmim w=2u l=2u
 xcp1 b1 vss cap_cmim w=2u l=2u
 

@@ -1,5 +1,3 @@
-* Input buffer: 50 Ohm terminations to VBIAS2, degenerated npn pair, loads fed from VBIAS1
-* through the header and the coil ports.
 .subckt inbuf inp inn outp outn lp ln hdr hdrg nit nk vci vbias1 vbias2 vss
 
 * TERMINATIONS

@@ -1,4 +1,3 @@
-* Emitter-follower predriver on VBIAS1 driving the pair bases.
 .subckt predrv inp inn outp outn nb nk vpark vbias1 vss
 
 * FOLLOWERS

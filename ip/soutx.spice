@@ -1,4 +1,3 @@
-* soutx: DC-coupled differential EAM driver, top level with coils and estimated wire loads.
 .include coil.spice
 .include inbuf.spice
 .include predrv.spice

@@ -1,10 +1,3 @@
-"""Overshoot of the pair-base common mode after a current step (B-level loop).
-
-The step first moves the node by I*Rout and the loop then pulls it back towards its final value,
-so the figure is the excursion beyond the final value on the side opposite the initial peak,
-as a share of the initial peak's distance from the final value. A monotonic return reads 0 %.
-"""
-
 import argparse
 import sys
 
@@ -17,7 +10,13 @@ SMALLEST_PEAK = 1e-5  # V; below this the step moved nothing and the share is un
 
 
 def overshoot(time, values, step, settle):
-    """Overshoot in percent of a response to a step at time step; the final value is the mean after settle."""
+    """Overshoot in percent of a response to a step at time step; the final value is the mean after settle.
+
+    The step first moves the node by I*Rout and the loop then pulls it back towards its final
+    value, so the figure is the excursion beyond the final value on the side opposite the initial
+    peak, as a share of the initial peak's distance from the final value. A monotonic return reads
+    0 %.
+    """
     before = (time < step) & (time >= step - 1e-9)
     after = time >= step
     if not before.any() or not after.any() or settle <= step or not (time >= settle).any():
@@ -39,7 +38,7 @@ def overshoot(time, values, step, settle):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="bloop", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="bloop", description="Overshoot of the pair-base common mode after a current step.")
     parser.add_argument("raw", help="ngspice raw file")
     parser.add_argument("--vector", default="bcm")
     parser.add_argument("--step", type=float, required=True, help="time of the step, s")

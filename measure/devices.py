@@ -1,5 +1,3 @@
-"""Terminals of the stressed devices of soutx, their probe list and their peak voltages."""
-
 import argparse
 import itertools
 import re

@@ -1,5 +1,3 @@
-"""Bit patterns shared by the source generator and the measurements."""
-
 import numpy as np
 
 PRBS7_PERIOD = 127

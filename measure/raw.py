@@ -1,5 +1,3 @@
-"""Reader for ngspice raw files (binary or ASCII, real data)."""
-
 from pathlib import Path
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Figures of merit from swept small-signal data."""
-
 import numpy as np
 
 SPOT_FREQUENCY = 20e9

@@ -1,5 +1,3 @@
-"""Small PNG output for the sizing plots."""
-
 import io
 
 from matplotlib.figure import Figure

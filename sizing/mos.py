@@ -1,5 +1,3 @@
-"""gm/ID of the low- and high-voltage NMOS."""
-
 from dataclasses import dataclass
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Batch ngspice runs on the SG13G2 typical models."""
-
 import os
 import re
 import subprocess

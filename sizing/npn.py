@@ -1,5 +1,3 @@
-"""fT against collector current for npn13G2, Nx = 1 to 10."""
-
 import numpy as np
 from matplotlib import colormaps
 

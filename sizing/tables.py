@@ -1,5 +1,3 @@
-"""Sizing tables of npn13G2 fT and NMOS gm/ID on the typical models."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -61,7 +59,7 @@ def summary(npn_rows, mos_rows):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Sizing tables of npn13G2 fT and NMOS gm/ID on the typical models.")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "sizing",
                         help="run folder for the ngspice decks and vectors")
     options = parser.parse_args(arguments)

@@ -1,4 +1,3 @@
-* Trim pins at mid code (8 and 8), driven from the 1.2 V rail.
 vt13 t1_3 0 {vdd12}
 vt12 t1_2 0 0
 vt11 t1_1 0 0

@@ -1,4 +1,3 @@
-* Rails from ideal sources, and the 50 uA reference into IREF from VDD12.
 vdd vbias1 0 {vdd}
 vb2 vbias2 0 {vbias2}
 v12 vdd12 0 {vdd12}
