@@ -88,7 +88,7 @@ The project's own rows, with the plan's bounds:
 | B level at the four rail crossings | within 50 mV | +233 mV | ss_hot, 2.625 V / 1.615 V | missed (pending) |
 
 The planted fault (the buffer outputs crossed at the predriver) is caught by the bit-error row at
-tt. `.ci/run` on a clean clone took 10 minutes 12 seconds of wall time on 8 cores and 64 minutes
+tt. `.ci/run` on a clean clone took 11 minutes 48 seconds of wall time on 8 cores and 74 minutes
 of CPU time (2026-12-20), so a 2-core machine needs over half an hour.
 
 ![40 Gb/s eye across the junction at tt, 2 mA photocurrent, from the schematic](doc/plots/eye40_tt.png)
