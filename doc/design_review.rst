@@ -25,7 +25,8 @@ First review
        VBIC card barely shows.
      - high
      - DAC1 corrects imbalance only (mid 0.8 mA); cascode base at VBIAS1 - 0.35 V; B referred to
-       VBIAS2. In the stress bench at ss_cold Q1 and the cascode stay within -0.24 V.
+       VBIAS2. In the stress bench Q1 stays within -0.20 V and the cascode within -0.26 V at every
+       corner and both VBIAS2 extremes.
      - ``stress`` prints the largest forward VCB of every npn13G2 (own row ``vcb_forward``)
      - covered; the row is missed by other devices (listed)
    * - 2
