@@ -53,7 +53,7 @@ Input pair without cascodes
 ---------------------------
 A first cut of the input buffer left out the common-base cascodes. With the collectors at
 VBIAS2 + 0.45 V and the emitters a VBE below VBIAS2, the pair's VCE reached 1.45 V at tt, and the
-colder corners would pass 1.5 V. Fix: the cascodes of the plan, based at VBIAS2 + 0.65 V, which
+colder corners would pass 1.5 V. Fix: common-base cascodes, based at VBIAS2 + 0.65 V, which
 leave the pair near 0.6 V.
 
 Enabling edge ahead of the header
