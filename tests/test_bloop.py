@@ -37,6 +37,19 @@ def test_ring_beyond_the_final_value(write_raw, run, tmp_path, sign):
     assert result.figures["overshoot_pct"] == pytest.approx(30, rel=1e-6)
 
 
+@pytest.mark.parametrize("first, second", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_largest_excursion_beyond_the_final_value(write_raw, run, tmp_path, first, second):
+    # two undershoots with a return to the final value between them: the larger one counts
+    values = np.full(TIME.size, 1.25)
+    values[TIME >= STEP] += 1e-3
+    values[(TIME >= STEP) & (TIME < STEP + 0.5e-9)] += 10e-3
+    values[(TIME >= 3e-9) & (TIME < 4e-9)] -= first
+    values[(TIME >= 6e-9) & (TIME < 7e-9)] -= second
+    result = measure(write_raw, run, tmp_path, values)
+    assert result.code == 0
+    assert result.figures["overshoot_pct"] == pytest.approx(30, rel=1e-6)
+
+
 def test_larger_ring_reads_larger(write_raw, run, tmp_path):
     small = measure(write_raw, run, tmp_path, response(10e-3, 0, tau=3e-9, ring=0.7)).figures["overshoot_pct"]
     large = measure(write_raw, run, tmp_path, response(10e-3, 0, tau=3e-9, ring=0.9)).figures["overshoot_pct"]

@@ -134,6 +134,29 @@ def test_negative_differences_count_for_lv_mos(tmp_path, write_raw):
     assert time == pytest.approx(2e-9)
 
 
+def test_gate_pairs_count_for_lv_mos(tmp_path, write_raw):
+    # only the gate moves, so every pair without the gate reads 0 V
+    path = record(write_raw, tmp_path / "gate.raw", quiet(en=(2, 1.5)))
+    value, device, detail, time = devices.stress(devices.find_devices(TOP), raw.read(path))["lv_max_v"]
+    assert (value, device, detail) == (1.5, "xdut.xcore.xmtail", "d-g")
+    assert time == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("drain, source, bulk, detail", [
+    (1.4, 1.3, 0.0, "d-b"),
+    (1.3, 1.4, 0.0, "s-b"),
+])
+def test_bulk_pairs_count_for_lv_mos(tmp_path, write_raw, drain, source, bulk, detail):
+    # drain and source 0.1 V apart and both far above the bulk; the gate sits at the lower of the two
+    top = CASES / "devices_bulk.spice"
+    path = write_raw(tmp_path / "bulk.raw", {
+        "time": np.array([0.0, 1e-9]), "v(out1)": np.array([0.0, drain]), "v(xdut.mid)": np.array([0.0, source]),
+        "v(sub)": np.array([0.0, bulk]), "v(en)": np.array([0.0, min(drain, source)])})
+    value, device, found, _ = devices.stress(devices.find_devices(top), raw.read(path))["lv_max_v"]
+    assert (device, found) == ("xdut.xm1", detail)
+    assert value == pytest.approx(1.4)
+
+
 def test_missing_node_fails(tmp_path, write_raw, run_process):
     waveforms = quiet(**FIRST_WORST)
     del waveforms["xdut.xcore.xdac1.casc"]

@@ -57,6 +57,18 @@ def test_partial_repetition_left_out(tmp_path, nrz, write_raw, run):
     assert result.figures["drift_mv"] == pytest.approx(4.0, abs=1e-3)
 
 
+@pytest.mark.parametrize("sag", [0.008, -0.008])
+def test_sag_inside_a_run_with_equal_ends(sag, tmp_path, nrz, write_raw, run):
+    # bits 4 and 31 of the run sit at the same level, bit 17 moves by 8 mV
+    count = 2 * LENGTH + 12
+    bits = patterns.pattern("runs", count)
+    offsets = np.zeros(count)
+    offsets[ONES + 16] = sag
+    time, values = nrz(bits, delay=4.4 * UI, offsets=offsets, stop=count * UI)
+    result = drift(run, write_raw, tmp_path / "drift.raw", time, values)
+    assert result.figures["drift_mv"] == pytest.approx(8.0, abs=1e-3)
+
+
 def test_short_record_fails(tmp_path, nrz, write_raw, run):
     time, values = runs_waveform(nrz, 1, {}, delay=8 * UI, extra=0)
     result = drift(run, write_raw, tmp_path / "drift.raw", time, values)

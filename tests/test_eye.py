@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure import patterns
+from measure import common, patterns
+from measure.common import MeasureError
 
 UI = 25e-12
 
@@ -99,6 +100,23 @@ def test_inverted_polarity_is_never_good(delay, tmp_path, nrz, write_raw, run):
     assert result.code == 0, result.stderr
     assert result.figures["errors"] > 0
     assert result.figures["height_v"] < 0
+
+
+def test_negative_correlation_fails():
+    # levels 0, 1, 0, 1 against a falling ramp score the same negative number at every delay
+    indices = np.arange(40)
+    levels = indices % 2
+    time = np.linspace(0, 60 * UI, 6001)
+    with pytest.raises(MeasureError, match="no positive correlation"):
+        common.correlate(time, -time / UI, levels, indices, 0.0, UI)
+
+
+def test_inverted_copy_is_not_the_delay(nrz):
+    # the strongest correlation of an inverted record is negative, at the true delay
+    time, values = nrz(BITS, delay=3.3 * UI, low=1.0, high=0.2)
+    indices = common.usable_bits(time, 0.0, UI, first=patterns.PRBS7_PERIOD)
+    delay = common.correlate(time, values, BITS[indices], indices, 0.0, UI)
+    assert abs(delay - 3.3 * UI) > 0.5 * UI
 
 
 def test_closed_eye_is_printed(tmp_path, nrz, write_raw, run):

@@ -63,11 +63,27 @@ def test_broken_file_fails(program, kind, good, tmp_path, run):
     assert result.failed, result
 
 
-@pytest.mark.parametrize("case", ["raw_garbled_value.raw", "raw_cut_values.raw"])
+# The committed cases end in .txt and .bin because the repository ignores *.raw.
+GARBLED = [("raw_garbled_value.txt", "ASCII values unreadable"),
+           ("raw_cut_values.bin", "1795 points announced, file cut short")]
+
+
+@pytest.mark.parametrize("case, message", GARBLED)
+def test_garbled_case_is_raw_error(case, message):
+    path = CASES / case
+    assert path.is_file(), f"case {path} is missing"
+    with pytest.raises(raw.RawError, match=message):
+        raw.read(path)
+
+
+@pytest.mark.parametrize("case, message", GARBLED)
 @pytest.mark.parametrize("program", PROGRAMS)
-def test_garbled_case_fails(program, case, run):
-    result = run(program, CASES / case, "--rate", 40e9)
+def test_garbled_case_fails(program, case, message, run):
+    path = CASES / case
+    assert path.is_file(), f"case {path} is missing"
+    result = run(program, path, "--rate", 40e9)
     assert result.failed, result
+    assert message in result.stderr
 
 
 @pytest.mark.parametrize("program", PROGRAMS)
