@@ -1,4 +1,4 @@
-ac: small-signal bandwidth from the source to the junction, balanced input, 2 mA photocurrent
+ac: small-signal bandwidth and in-band ripple from the source to the junction, balanced input, 2 mA photocurrent
 .include ip/soutx.spice
 .include bench/lib/eam_load.spice
 .include bench/lib/rails.spice
@@ -20,6 +20,25 @@ let gain = db(v(xload.kc) - v(xload.ka))
 let flat = gain[0]
 meas ac bw_hz when gain=flat-3 fall=1
 let bw_ghz = bw_hz / 1e9
+
+* RIPPLE BELOW THE -3 DB FREQUENCY
+* peaking_db is the largest rise above the 100 MHz gain. ripple_db is the largest rise of the
+* gain with frequency after a dip (the pad and bondwire resonance), 0 for a monotonic roll-off.
+let peaking_db = 0
+let ripple_db = 0
+let lowest = flat
+let k = 0
+while k < length(gain)
+  if real(frequency[k]) < bw_hz
+    let peaking_db = max(peaking_db, gain[k] - flat)
+    let lowest = min(lowest, gain[k])
+    let ripple_db = max(ripple_db, gain[k] - lowest)
+  end
+  let k = k + 1
+end
+
 echo "bw_ghz = $&bw_ghz"
+echo "peaking_db = $&peaking_db"
+echo "ripple_db = $&ripple_db"
 .endc
 .end
