@@ -1,8 +1,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/soutx.sim.eye40/spec/eye40/tt
+OUTSIDE := bench/outside.toml
+CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,res_wcs_hbt_bcs
+CROSSING_BENCHES := blevel bloop idle eye40 stab trim
+POWERUP_CASES := --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
 
-.PHONY: all eye tables sources probes test check clean
+.PHONY: all eye tables sources probes test check clean crossings powerup-staggered
 
 all: check
 
@@ -30,6 +34,22 @@ check: test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Outside CI: each block's shortest bench at the crossings, recorded in doc/crossings.rst
+crossings:
+	@mkdir -p build/crossings
+	signoff sim $(OUTSIDE) $(CROSSING_BENCHES) -j 2 --corner $(CROSSING_CASES) --out build/crossings/run \
+		> build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
+		$(PYTHON) -m measure.record crossings --config $(OUTSIDE) --values build/crossings/run/spec/values.csv \
+		--log build/crossings/sim.log --command "make crossings" --out doc/crossings.rst && exit $$status
+
+# Outside CI: rails staggered in either order, EN low or tied high, recorded in doc/powerup.rst
+powerup-staggered:
+	@mkdir -p build/powerup
+	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner tt $(POWERUP_CASES) --out build/powerup/run \
+		> build/powerup/sim.log 2>&1; status=$$?; cat build/powerup/sim.log; \
+		$(PYTHON) -m measure.record powerup --config $(OUTSIDE) --values build/powerup/run/spec/values.csv \
+		--log build/powerup/sim.log --command "make powerup-staggered" --out doc/powerup.rst && exit $$status
 
 clean:
 	rm -rf build

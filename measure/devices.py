@@ -248,14 +248,18 @@ def probe_nodes(devices):
 
 # STRESS
 
-def stress(devices, plot, source="", from_ns=None):
-    """{figure: (value, device path, detail, time in s)} over the record from from_ns on."""
+def stress(devices, plot, source="", from_ns=None, to_ns=None):
+    """{figure: (value, device path, detail, time in s)} over the record from from_ns to to_ns."""
     if "time" not in plot:
         raise raw.RawError(f"{source}: no time vector")
     time = plot["time"]
-    keep = np.ones(len(time), bool) if from_ns is None else time >= from_ns * 1e-9
+    keep = np.ones(len(time), bool)
+    if from_ns is not None:
+        keep &= time >= from_ns * 1e-9
+    if to_ns is not None:
+        keep &= time <= to_ns * 1e-9
     if not keep.any():
-        raise raw.RawError(f"{source}: no point after {from_ns} ns")
+        raise raw.RawError(f"{source}: no point from {from_ns} to {to_ns} ns")
     missing = sorted(set(probe_nodes(devices)) - {name[2:-1] for name in plot if name.startswith("v(")})
     if missing:
         shown = ", ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
@@ -310,6 +314,8 @@ def main(argv=None):
     peaks.add_argument("raw")
     peaks.add_argument("--top", default="ip/soutx.spice")
     peaks.add_argument("--from-ns", type=float, default=None)
+    peaks.add_argument("--to-ns", type=float, default=None)
+    peaks.add_argument("--prefix", default="", help="put before each figure's name")
     arguments = parser.parse_args(argv)
 
     try:
@@ -319,13 +325,13 @@ def main(argv=None):
             npn = sum(device.model == NPN for device in devices)
             print(f"{npn} npn13G2, {len(devices) - npn} lv MOS, {len(nodes)} nodes: {arguments.out}")
             return 0
-        figures = stress(devices, raw.read(arguments.raw), arguments.raw, arguments.from_ns)
+        figures = stress(devices, raw.read(arguments.raw), arguments.raw, arguments.from_ns, arguments.to_ns)
     except (NetlistError, raw.RawError, OSError) as error:
         print(f"measure.devices: {error}", file=sys.stderr)
         return 1
 
     for figure, (value, path, detail, time) in figures.items():
-        print(f"{figure} = {value:.4f}")
+        print(f"{arguments.prefix}{figure} = {value:.4f}")
         print(f"  worst {path} {detail} at {time * 1e9:.3f} ns")
     return 0
 

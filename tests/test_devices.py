@@ -127,6 +127,16 @@ def test_record_start_is_ignored(tmp_path, write_raw, run):
     }
 
 
+def test_record_end_is_ignored(tmp_path, write_raw, run):
+    path = record(write_raw, tmp_path / "first.raw", quiet(**FIRST_WORST))
+    found = worst(run("devices", "stress", path, "--top", TOP, "--to-ns", 2.5, "--prefix", "ramp_"))
+    assert found == {
+        "ramp_vce_max_v": (1.40, "xdut.xcore.xq1", 2.0),
+        "ramp_vcb_fwd_max_v": (0.35, "xdut.xcore.xq1", 1.0),
+        "ramp_lv_max_v": (1.40, "xdut.xcore.xdac1.xm1", 2.0),
+    }
+
+
 def test_negative_differences_count_for_lv_mos(tmp_path, write_raw):
     path = record(write_raw, tmp_path / "negative.raw", quiet(xdut__xcore__xdac1__mid=(2, -1.35)))
     value, device, detail, time = devices.stress(devices.find_devices(TOP), raw.read(path))["lv_max_v"]

@@ -1,0 +1,195 @@
+import argparse
+import csv
+import datetime
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from measure.common import MeasureError
+
+TROUBLE = re.compile(r"(?i)ngspice|error|not measured|failed|timed out|can't|cannot")
+
+CROSSINGS_TEXT = """\
+Crossings
+=========
+
+The sign-off corners move process, rails and temperature together. Here each block's shortest
+bench is run once at the crossings that the specification's ranges allow, outside CI, on the
+schematic (transistor netlists with estimated wire loads).
+
+The whole IP is simulated in every bench, so the benches are chosen by the block that they
+exercise:
+
+- bias: ``blevel`` (B level, an operating point), ``bloop`` (B-level loop overshoot) and ``idle``
+  (disabled current and the parked levels)
+- inbuf, predrv and eam_core: ``eye40`` (40 Gb/s PRBS7 eye and bit errors with 2 mA of
+  photocurrent) and ``stab`` (ringing after a differential kick and after a common-mode step)
+- the DACs: ``trim`` (codes that restore the junction bias at 2 mA of photocurrent)
+
+The crossings are listed below. VDD12 sits at its low end (1.14 V) at the ss and ff crossings.
+The passive crossings keep the MOS devices typical at nominal rails and 27 C, and move the
+capacitors with the resistors, because both are passives of the same run.
+"""
+
+POWERUP_TEXT = """\
+Staggered power-up
+==================
+
+The rails of the IP come from three supplies that need not rise together. The ``powerup_staggered``
+bench ramps VBIAS1 and VBIAS2 in 100 ns each, one ``stagger`` after the other in either order,
+with VDD12 and IREF ramping at 0.1 us. EN is either tied to VDD12 or held low until it rises at
+1.4 us in 1 ns. The input holds a static '0' and the photocurrent is off, so that nothing opposes
+a forward-biased junction. The run lasts 1.6 us with a 1 ns time step, on the schematic at tt.
+
+Every npn13G2 and lv MOS is found in the netlist and checked over the whole run and, in the
+``ramp_`` figures, up to 1.35 us (the ramps, before EN rises in the runs that hold it low). The
+EAM's forward current is the current of the load's forward diode.
+"""
+
+
+@dataclass
+class Row:
+    name: str
+    low: float
+    high: float
+    unit: str
+
+
+def rows_of(config):
+    try:
+        table = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{config}: {error}") from None
+    return {spec["name"]: Row(spec["name"], spec.get("min", -math.inf), spec.get("max", math.inf), spec.get("unit", ""))
+            for spec in table.get("spec", [])}
+
+
+def values_of(path, rows):
+    """[(row, where, value)] of a values.csv; a value that is not a number is nan."""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not lines:
+        raise MeasureError(f"{path}: no values")
+    found = []
+    for line in lines:
+        if line.get("row") not in rows or "where" not in line:
+            raise MeasureError(f"{path}: unknown row {line.get('row')!r}")
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            value = math.nan
+        found.append((rows[line["row"]], line["where"], value))
+    return found
+
+
+def status(row, value):
+    if not math.isfinite(value):
+        return "not measured"
+    return "met" if row.low <= value <= row.high else "missed"
+
+
+def bound(row):
+    parts = []
+    if math.isfinite(row.low):
+        parts.append(f">= {row.low:g}")
+    if math.isfinite(row.high):
+        parts.append(f"<= {row.high:g}")
+    return " and ".join(parts)
+
+
+def table(headings, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headings, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(headings, widths)), rule]
+    out += ["  ".join(f"{str(cell):<{width}}" for cell, width in zip(line, widths)) for line in lines]
+    out.append(rule)
+    return "\n".join(out)
+
+
+def show(value):
+    return "none" if not math.isfinite(value) else f"{value:.4g}"
+
+
+def sequences(values):
+    """Power-up cases (the at-settings of a run) with every row met, and those with a miss."""
+    cases = {}
+    for row, where, value in values:
+        cases.setdefault(where, []).append(status(row, value) == "met")
+    return sorted(where for where, met in cases.items() if all(met)), sorted(where for where, met in cases.items() if not all(met))
+
+
+CASES = [
+    ("ss_cold_low_high", "ss", "0 C", "2.375 V", "1.785 V", "wcs", "wcs"),
+    ("ss_cold_high_low", "ss", "0 C", "2.625 V", "1.615 V", "wcs", "wcs"),
+    ("ff_hot_low", "ff", "95 C", "2.375 V", "1.615 V", "bcs", "bcs"),
+    ("res_bcs_hbt_wcs", "tt", "27 C", "2.5 V", "1.7 V", "bcs", "wcs"),
+    ("res_wcs_hbt_bcs", "tt", "27 C", "2.5 V", "1.7 V", "wcs", "bcs"),
+]
+
+
+def document(kind, values, messages, command, date):
+    if kind == "crossings":
+        lines = [CROSSINGS_TEXT, table(["case", "MOS", "temp", "VBIAS1", "VBIAS2", "rppd, cmim", "npn13G2"], CASES), ""]
+    else:
+        lines = [POWERUP_TEXT]
+    lines += ["Run", "---", "",
+              f"The figures below come from the schematic, made by ``{command}`` on {date}.", ""]
+
+    results = [(where, row.name, show(value), row.unit, bound(row), status(row, value)) for row, where, value in values]
+    lines += ["Results", "-------", "", table(["case", "row", "value", "unit", "bound", "status"], results), ""]
+
+    lines += ["Failures", "--------", ""]
+    failed = [line for line in results if line[5] != "met"]
+    if failed or messages:
+        lines += ["These runs missed a bound or did not give a figure:", ""]
+        lines += [f"- {row} at {where}: {value} {unit} ({state})".replace("  ", " ") for where, row, value, unit, _, state in failed]
+        lines += [f"- ``{message}``" for message in messages]
+    else:
+        lines.append("Every run met every bound.")
+    lines.append("")
+
+    if kind == "powerup":
+        good, bad = sequences(values)
+        lines += ["Sequence", "--------", ""]
+        if good:
+            lines += ["Every bound was met in these runs, so these are the sequences that the results support:", ""]
+            lines += [f"- {where}" for where in good]
+        else:
+            lines.append("No run met every bound, so none of these sequences is supported as it stands.")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.record", description="Record a run outside CI as a document.")
+    parser.add_argument("kind", choices=["crossings", "powerup"])
+    parser.add_argument("--config", required=True)
+    parser.add_argument("--values", required=True, help="spec/values.csv of the run")
+    parser.add_argument("--log", required=True, help="what signoff sim printed")
+    parser.add_argument("--command", required=True)
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        values = values_of(arguments.values, rows_of(arguments.config))
+        try:
+            printed = Path(arguments.log).read_text().splitlines()
+        except OSError as error:
+            raise MeasureError(f"{arguments.log}: {error.strerror}") from None
+        messages = [line.strip() for line in printed if TROUBLE.search(line) and not line.startswith("row ")]
+        date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+        Path(arguments.out).write_text(document(arguments.kind, values, messages, arguments.command, date))
+    except MeasureError as error:
+        print(f"record: {error}", file=sys.stderr)
+        return 1
+    print(f"record: {len(values)} values to {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

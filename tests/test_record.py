@@ -1,0 +1,75 @@
+import pytest
+
+from measure import record
+
+CONFIG = """
+[[spec]]
+name = "eye_height"
+figure = "eye40.height_v"
+min = 0.6
+unit = "V"
+
+[[spec]]
+name = "powerup_vce"
+figure = "powerup_staggered.vce_max_v"
+max = 1.5
+unit = "V"
+"""
+
+
+@pytest.fixture(name="config")
+def config_fixture(tmp_path):
+    path = tmp_path / "outside.toml"
+    path.write_text(CONFIG)
+    return path
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line},schematic\n" for line in lines))
+    return path
+
+
+def test_status_against_bounds(config):
+    rows = record.rows_of(config)
+    assert record.status(rows["eye_height"], 0.61) == "met"
+    assert record.status(rows["eye_height"], 0.59) == "missed"
+    assert record.status(rows["powerup_vce"], 1.49) == "met"
+    assert record.status(rows["powerup_vce"], 1.51) == "missed"
+    assert record.status(rows["powerup_vce"], float("nan")) == "not measured"
+
+
+def test_document_lists_failures(tmp_path, config):
+    values = write_values(tmp_path / "values.csv", [
+        "eye_height,ss_cold_low_high,0.65,V", "eye_height,ff_hot_low,0.55,V", "eye_height,res_bcs_hbt_wcs,none,V"])
+    log = tmp_path / "sim.log"
+    log.write_text("eye40 res_bcs_hbt_wcs: ngspice: Error: timestep too small\nrow eye_height, missed\n")
+    out = tmp_path / "crossings.rst"
+    assert record.main(["crossings", "--config", str(config), "--values", str(values), "--log", str(log),
+                        "--command", "make crossings", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "- eye_height at ff_hot_low: 0.55 V (missed)" in text
+    assert "- eye_height at res_bcs_hbt_wcs: none V (not measured)" in text
+    assert "timestep too small" in text
+    assert "ss_cold_low_high: 0.65" not in text
+    assert "``make crossings``" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supported_sequences(tmp_path, config, order):
+    lines = ["powerup_vce,tt en_tied=1.0 stagger=0.0,1.38,V", "powerup_vce,tt en_tied=1.0 stagger=1e-06,2.1,V"]
+    values = record.values_of(write_values(tmp_path / "values.csv", lines[::order]), record.rows_of(config))
+    assert record.sequences(values) == (["tt en_tied=1.0 stagger=0.0"], ["tt en_tied=1.0 stagger=1e-06"])
+
+
+@pytest.mark.parametrize("content", [None, "", "row,where,value,unit,netlist\nunknown,tt,1,V,schematic\n"])
+def test_bad_values_fail(tmp_path, config, content, capsys):
+    values = tmp_path / "values.csv"
+    if content is not None:
+        values.write_text(content)
+    log = tmp_path / "sim.log"
+    log.write_text("")
+    out = tmp_path / "out.rst"
+    assert record.main(["powerup", "--config", str(config), "--values", str(values), "--log", str(log),
+                        "--command", "make powerup-staggered", "--out", str(out)]) == 1
+    assert capsys.readouterr().err.startswith("record:")
+    assert not out.exists()
