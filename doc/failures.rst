@@ -101,3 +101,32 @@ Overshoot read from the level before the step
 At ss_cold, where the loop then sat at the end of its range, ``measure.bloop`` took the level just
 before the step as the initial peak and read 31 %. Fix: the initial peak is the largest excursion
 from the pre-step level, and a response that only creeps towards its final value reads 0 %.
+
+DAC2 cascode over its capacitance budget
+----------------------------------------
+The ``dac_capacitance`` bench holds both outputs at their mean levels and takes the admittance
+at 20 GHz with each DAC's cascode in place and then scaled to a millionth. DAC2 with its Nx=4 npn
+cascode adds 13.0 fF (ff_cold) to 15.2 fF (ss_hot) to OUT2, against 10 fF in the budget, while
+DAC1 with its hv nmos cascode adds 7.8 to 7.9 fF to OUT1. Fix: open. The cascode carries up to
+6 mA, and the trim search below asks for more DAC2 current, so it can't simply be made smaller.
+
+DAC2 range short at the slow corners
+------------------------------------
+The trim search restores the mean junction bias at 2 mA of photocurrent to its value with no
+photocurrent and both DACs at 0 within 0.3 mV at tt and 0.9 mV at ff_cold, with DAC2 at code 15
+and 13. At ss_hot and ss_cold DAC2 runs out at code 15 with the bias still 28 and 31 mV low.
+Fix: open. DAC2 needs about two more codes of range at the slow corners.
+
+Staggered power-up
+------------------
+With VBIAS1 and VBIAS2 ramped 1 us apart at tt, the inbuf pair reaches 1.85 V to 2.12 V of VCE
+when VBIAS1 comes first, and the EAM junction is forward biased by 0.84 V with 5 to 6 mA when
+VBIAS2 comes first. Forward VCB stays above 0.3 V in every run, as in the stress bench. Ramped
+together with EN tied to VDD12, the IP stays within 1.5 V of VCE and 1.32 V on every lv MOS.
+Fix: open. ``doc/powerup.rst`` holds the runs.
+
+Follower sink at the enable edge
+--------------------------------
+When EN rises in 1 ns after the rails are up, the predriver's follower sink (xmsn) sees 1.73 V
+from drain to source at tt, with either rail order. The cause is not traced yet. The same device
+is the worst of the stress bench at the disable edge (the ``lv_voltage`` row). Fix: open.
