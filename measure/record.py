@@ -10,7 +10,8 @@ from pathlib import Path
 
 from measure.common import MeasureError
 
-TROUBLE = re.compile(r"(?i)ngspice|error|not measured|failed|timed out|can't|cannot")
+TROUBLE = re.compile(r"(?i)ngspice|\berror\b|not measured|failed|timed out|can't|cannot")
+FIGURES = re.compile(r"^\w+ [^:]+: \w+=\S+(, \w+=\S+)*$")
 
 CROSSINGS_TEXT = """\
 Crossings
@@ -50,7 +51,7 @@ EAM's forward current is the current of the load's forward diode.
 """
 
 
-@dataclass
+@dataclass(frozen=True)
 class Row:
     name: str
     low: float
@@ -116,14 +117,6 @@ def show(value):
     return "none" if not math.isfinite(value) else f"{value:.4g}"
 
 
-def sequences(values):
-    """Power-up cases (the at-settings of a run) with every row met, and those with a miss."""
-    cases = {}
-    for row, where, value in values:
-        cases.setdefault(where, []).append(status(row, value) == "met")
-    return sorted(where for where, met in cases.items() if all(met)), sorted(where for where, met in cases.items() if not all(met))
-
-
 CASES = [
     ("ss_cold_low_high", "ss", "0 C", "2.375 V", "1.785 V", "wcs", "wcs"),
     ("ss_cold_high_low", "ss", "0 C", "2.625 V", "1.615 V", "wcs", "wcs"),
@@ -131,6 +124,28 @@ CASES = [
     ("res_bcs_hbt_wcs", "tt", "27 C", "2.5 V", "1.7 V", "bcs", "wcs"),
     ("res_wcs_hbt_bcs", "tt", "27 C", "2.5 V", "1.7 V", "wcs", "bcs"),
 ]
+
+
+def case_name(where):
+    """'tt en_tied=1.0 stagger=1e-06 vbias1_first=0.0' as 'tt, VBIAS2 first by 1000 ns, EN tied'."""
+    words = where.split()
+    settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    try:
+        stagger = float(settings["stagger"]) * 1e9
+        first = "VBIAS1" if float(settings["vbias1_first"]) else "VBIAS2"
+        enable = "EN tied" if float(settings["en_tied"]) else "EN low"
+    except (KeyError, ValueError):
+        return where
+    order = "rails together" if stagger == 0 else f"{first} first by {stagger:g} ns"
+    return f"{words[0]}, {order}, {enable}"
+
+
+def sequences(values, leave_out=()):
+    """Power-up cases with every row met (but those left out), and the others."""
+    cases = {}
+    for row, where, value in values:
+        cases.setdefault(where, []).append(row.name in leave_out or status(row, value) == "met")
+    return sorted(where for where, met in cases.items() if all(met)), sorted(where for where, met in cases.items() if not all(met))
 
 
 def document(kind, values, messages, command, date):
@@ -141,27 +156,53 @@ def document(kind, values, messages, command, date):
     lines += ["Run", "---", "",
               f"The figures below come from the schematic, made by ``{command}`` on {date}.", ""]
 
-    results = [(where, row.name, show(value), row.unit, bound(row), status(row, value)) for row, where, value in values]
-    lines += ["Results", "-------", "", table(["case", "row", "value", "unit", "bound", "status"], results), ""]
+    failed = [(where, row, value) for row, where, value in values if status(row, value) != "met"]
+    if kind == "crossings":
+        results = [(where, row.name, show(value), row.unit, bound(row), status(row, value)) for row, where, value in values]
+        lines += ["Results", "-------", "", table(["case", "row", "value", "unit", "bound", "status"], results), ""]
+        listed = [f"- {row.name} at {where}: {show(value)} {row.unit} ({status(row, value)})" for where, row, value in failed]
+    else:
+        rows = list(dict.fromkeys(row for row, _, _ in values))
+        found = {(row.name, where): value for row, where, value in values}
+        # with no stagger the two orders are the same run, so a case name is shown once
+        cases = list({case_name(where): where for _, where, _ in reversed(values)}.values())[::-1]
+        results = [[case_name(where)] + [show(found[row.name, where]) + ("" if status(row, found[row.name, where]) == "met" else " *")
+                                         if (row.name, where) in found else "none *" for row in rows] for where in cases]
+        headings = ["case"] + [f"{row.name.removeprefix('powerup_')} ({row.unit})" for row in rows]
+        lines += ["Results", "-------", "", "An asterisk marks a figure outside its bound.", "",
+                  table(headings, results), "",
+                  table(["row", "bound"], [(row.name.removeprefix("powerup_"), f"{bound(row)} {row.unit}") for row in rows]), ""]
+        missed = {}
+        for where, row, value in failed:
+            names = missed.setdefault(case_name(where), [])
+            if row.name.removeprefix("powerup_") not in names:
+                names.append(row.name.removeprefix("powerup_"))
+        listed = [f"- {name}: {', '.join(names)}" for name, names in missed.items()]
 
     lines += ["Failures", "--------", ""]
-    failed = [line for line in results if line[5] != "met"]
-    if failed or messages:
+    if listed or messages:
         lines += ["These runs missed a bound or did not give a figure:", ""]
-        lines += [f"- {row} at {where}: {value} {unit} ({state})".replace("  ", " ") for where, row, value, unit, _, state in failed]
-        lines += [f"- ``{message}``" for message in messages]
+        lines += listed + [f"- ``{message}``" for message in messages]
     else:
         lines.append("Every run met every bound.")
     lines.append("")
 
     if kind == "powerup":
-        good, bad = sequences(values)
         lines += ["Sequence", "--------", ""]
+        good, _ = sequences(values)
         if good:
             lines += ["Every bound was met in these runs, so these are the sequences that the results support:", ""]
-            lines += [f"- {where}" for where in good]
+            lines += [f"- {name}" for name in dict.fromkeys(map(case_name, good))]
         else:
-            lines.append("No run met every bound, so none of these sequences is supported as it stands.")
+            lines.append("No run met every bound.")
+            forward = [row.name for row, _, _ in values if "vcb_forward" in row.name]
+            good, _ = sequences(values, leave_out=forward)
+            if good:
+                lines += ["Leaving out forward VCB, which the stress sequence misses as well, these runs met every "
+                          "other bound, so these are the sequences that the results support:", ""]
+                lines += [f"- {name}" for name in dict.fromkeys(map(case_name, good))]
+            else:
+                lines.append("No run met every bound but forward VCB either, so none of these sequences is supported.")
         lines.append("")
     return "\n".join(lines)
 
@@ -181,7 +222,8 @@ def main(argv=None):
             printed = Path(arguments.log).read_text().splitlines()
         except OSError as error:
             raise MeasureError(f"{arguments.log}: {error.strerror}") from None
-        messages = [line.strip() for line in printed if TROUBLE.search(line) and not line.startswith("row ")]
+        messages = [line.strip() for line in printed
+                    if TROUBLE.search(line) and not line.startswith("row ") and not FIGURES.match(line.strip())]
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
         Path(arguments.out).write_text(document(arguments.kind, values, messages, arguments.command, date))
     except MeasureError as error:

@@ -42,7 +42,8 @@ def test_document_lists_failures(tmp_path, config):
     values = write_values(tmp_path / "values.csv", [
         "eye_height,ss_cold_low_high,0.65,V", "eye_height,ff_hot_low,0.55,V", "eye_height,res_bcs_hbt_wcs,none,V"])
     log = tmp_path / "sim.log"
-    log.write_text("eye40 res_bcs_hbt_wcs: ngspice: Error: timestep too small\nrow eye_height, missed\n")
+    log.write_text("eye40 ff_hot_low: height_v=0.55, errors=0\n"
+                   "eye40 res_bcs_hbt_wcs: ngspice: Error: timestep too small\nrow eye_height, missed\n")
     out = tmp_path / "crossings.rst"
     assert record.main(["crossings", "--config", str(config), "--values", str(values), "--log", str(log),
                         "--command", "make crossings", "--out", str(out)]) == 0
@@ -50,6 +51,7 @@ def test_document_lists_failures(tmp_path, config):
     assert "- eye_height at ff_hot_low: 0.55 V (missed)" in text
     assert "- eye_height at res_bcs_hbt_wcs: none V (not measured)" in text
     assert "timestep too small" in text
+    assert "errors=0" not in text
     assert "ss_cold_low_high: 0.65" not in text
     assert "``make crossings``" in text
 
@@ -73,3 +75,15 @@ def test_bad_values_fail(tmp_path, config, content, capsys):
                         "--command", "make powerup-staggered", "--out", str(out)]) == 1
     assert capsys.readouterr().err.startswith("record:")
     assert not out.exists()
+
+
+def test_powerup_document_shows_a_case_once(tmp_path, config):
+    lines = [f"powerup_vce,tt en_tied=1.0 stagger=0.0 vbias1_first={first},1.38,V" for first in ("0.0", "1.0")]
+    lines += [f"powerup_vce,tt en_tied=1.0 stagger=1e-06 vbias1_first={first},{vce},V"
+              for first, vce in (("0.0", "1.55"), ("1.0", "2.1"))]
+    values = record.values_of(write_values(tmp_path / "values.csv", lines), record.rows_of(config))
+    text = record.document("powerup", values, [], "make powerup-staggered", "2026-12-20")
+    assert text.count("tt, rails together, EN tied  ") == 1
+    assert "- tt, VBIAS1 first by 1000 ns, EN tied: vce" in text
+    assert "- tt, VBIAS2 first by 1000 ns, EN tied: vce" in text
+    assert text.endswith("support:\n\n- tt, rails together, EN tied\n")
