@@ -29,6 +29,8 @@ let high = v(vdd12)
 * cascode (xmc1 in eam_core, xqc2) scaled to a millionth, which cuts the whole DAC path off the
 * output. The difference is what the product's DAC path adds. Both outputs are driven at once
 * because no DAC path reaches the other output.
+* 20 GHz is the Nyquist frequency at 40 Gb/s. The figure grows towards lower frequencies, where
+* the DAC's own drain capacitance is still seen through the cascode.
 let dac1 = vector(16)
 let dac2 = vector(16)
 let code = 0
@@ -75,9 +77,23 @@ let dac1_mid_ff = dac1[8]
 let dac2_mid_ff = dac2[8]
 let dac1_max_ff = vecmax(dac1)
 let dac2_max_ff = vecmax(dac2)
+let dac1_max_code = 0
+let dac2_max_code = 0
+let code = 0
+while code < 16
+  if dac1[code] = dac1_max_ff
+    let dac1_max_code = code
+  end
+  if dac2[code] = dac2_max_ff
+    let dac2_max_code = code
+  end
+  let code = code + 1
+end
 echo "dac1_mid_ff = $&dac1_mid_ff"
 echo "dac1_max_ff = $&dac1_max_ff"
+echo "dac1_max_code = $&dac1_max_code"
 echo "dac2_mid_ff = $&dac2_mid_ff"
 echo "dac2_max_ff = $&dac2_max_ff"
+echo "dac2_max_code = $&dac2_max_code"
 .endc
 .end

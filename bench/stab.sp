@@ -14,7 +14,8 @@ xload out1 out2 ctl eam_load
 vctl ctl 0 2
 
 * COMMON-MODE STEP
-* 1 mA into each pair base at 4 ns, 10 ps edge; the B-level loop takes about 18 ns to absorb it
+* 1 mA into each pair base at 4 ns with a 10 ps edge. The B-level loop takes about 18 ns to absorb
+* it, so the late window opens 20 ns after the step.
 ikick1 0 xdut.b1 pwl(0 0 4n 0 4.01n 1m)
 ikick2 0 xdut.b2 pwl(0 0 4n 0 4.01n 1m)
 
