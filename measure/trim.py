@@ -47,6 +47,7 @@ def second_pass(target, results):
 
 
 def mean(results, point):
+    """Mean of the static '1' and '0' levels, which stands for the mean under balanced data."""
     if point not in results:
         raise MeasureError(f"no result for photocurrent {point.photocurrent_ma} mA, codes {point.trim1}/{point.trim2}")
     one, zero = results[point]
