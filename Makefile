@@ -46,7 +46,7 @@ crossings:
 # Outside CI: rails staggered in either order, EN low or tied high, recorded in doc/powerup.rst
 powerup-staggered:
 	@mkdir -p build/powerup
-	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner tt $(POWERUP_CASES) --out build/powerup/run \
+	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner tt,ss_cold,ff_cold $(POWERUP_CASES) --out build/powerup/run \
 		> build/powerup/sim.log 2>&1; status=$$?; cat build/powerup/sim.log; \
 		$(PYTHON) -m measure.record powerup --config $(OUTSIDE) --values build/powerup/run/spec/values.csv \
 		--log build/powerup/sim.log --command "make powerup-staggered" --out doc/powerup.rst && exit $$status

@@ -119,13 +119,15 @@ Fix: open. DAC2 needs about two more codes of range at the slow corners.
 
 Staggered power-up
 ------------------
-With VBIAS1 and VBIAS2 ramped 1 us apart at tt, the inbuf pair reaches 1.86 V (EN low) and
-2.12 V (EN tied high) of VCE when VBIAS1 comes first, and the EAM junction is forward biased by
-0.84 V with 5.1 to 6.1 mA when VBIAS2 comes first. With EN held low, Q1 reaches 1.62 V of VCE
-even when the rails ramp together, while with EN tied to VDD12 it stays at 1.38 V. Forward VCB
-stays above 0.3 V in every run, as in the stress bench. The only runs within the other bounds
-ramp the rails together with EN tied high, so the power-up sequence of the first cut (VBIAS1 not
-later than VBIAS2, EN low until the rails are up) is not supported. Fix: open.
+With VBIAS1 and VBIAS2 ramped 1 us apart, the inbuf pair reaches 1.86 V (EN low) and 2.12 V (EN
+tied high) of VCE at tt when VBIAS1 comes first, and up to 2.19 V at ff_cold. When VBIAS2 comes
+first, the EAM junction is forward biased by 0.84 V with 4.2 to 6.9 mA. With EN held low, Q1
+reaches 1.62 V of VCE at tt even when the rails ramp together, and EN's later edge puts 1.61 to
+1.83 V across a follower sink. Ramped together with EN tied to VDD12, the IP stays within 1.5 V of
+VCE and 1.32 V on every lv MOS at tt and ff_cold, but not at ss_cold (1.56 V of VCE). Forward VCB
+stays above 0.3 V in every run, as in the stress bench. So no sequence is supported at every
+corner, and the first cut's sequence (VBIAS1 not later than VBIAS2, EN low until the rails are
+up) is not supported at any. Fix: open. ``doc/powerup.rst`` holds the runs.
 
 Follower sink at the enable edge
 --------------------------------

@@ -43,7 +43,8 @@ The rails of the IP come from three supplies that need not rise together. The ``
 bench ramps VBIAS1 and VBIAS2 in 100 ns each, one ``stagger`` after the other in either order,
 with VDD12 and IREF ramping at 0.1 us. EN is either tied to VDD12 or held low until it rises at
 1.4 us in 1 ns. The input holds a static '0' and the photocurrent is off, so that nothing opposes
-a forward-biased junction. The run lasts 1.6 us with a 1 ns time step, on the schematic at tt.
+a forward-biased junction. The run lasts 1.6 us with a 1 ns time step, on the schematic at tt and
+at the sign-off's ss_cold and ff_cold corners.
 
 Every npn13G2 and lv MOS is found in the netlist and checked over the whole run and, in the
 ``ramp_`` figures, up to 1.35 us (the ramps, before EN rises in the runs that hold it low). The
@@ -141,11 +142,16 @@ def case_name(where):
 
 
 def sequences(values, leave_out=()):
-    """Power-up cases with every row met (but those left out), and the others."""
-    cases = {}
+    """{sequence: {corner: [rows missed]}} over every corner run, leaving out some rows."""
+    found = {}
     for row, where, value in values:
-        cases.setdefault(where, []).append(row.name in leave_out or status(row, value) == "met")
-    return sorted(where for where, met in cases.items() if all(met)), sorted(where for where, met in cases.items() if not all(met))
+        corner, _, settings = where.partition(" ")
+        sequence = case_name(f"- {settings}").removeprefix("-, ")
+        misses = found.setdefault(sequence, {}).setdefault(corner, [])
+        name = row.name.removeprefix("powerup_")
+        if row.name not in leave_out and status(row, value) != "met" and name not in misses:
+            misses.append(name)
+    return found
 
 
 def document(kind, values, messages, command, date):
@@ -172,37 +178,34 @@ def document(kind, values, messages, command, date):
         lines += ["Results", "-------", "", "An asterisk marks a figure outside its bound.", "",
                   table(headings, results), "",
                   table(["row", "bound"], [(row.name.removeprefix("powerup_"), f"{bound(row)} {row.unit}") for row in rows]), ""]
-        missed = {}
-        for where, row, value in failed:
-            names = missed.setdefault(case_name(where), [])
-            if row.name.removeprefix("powerup_") not in names:
-                names.append(row.name.removeprefix("powerup_"))
-        listed = [f"- {name}: {', '.join(names)}" for name, names in missed.items()]
+        listed = []
 
     lines += ["Failures", "--------", ""]
+    if kind == "powerup" and failed:
+        lines += ["The figures marked with an asterisk above missed their bounds, and the next section "
+                  "lists them by sequence.", ""]
     if listed or messages:
         lines += ["These runs missed a bound or did not give a figure:", ""]
         lines += listed + [f"- ``{message}``" for message in messages]
-    else:
+    elif not failed:
         lines.append("Every run met every bound.")
-    lines.append("")
+    if lines[-1]:
+        lines.append("")
 
     if kind == "powerup":
-        lines += ["Sequence", "--------", ""]
-        good, _ = sequences(values)
-        if good:
-            lines += ["Every bound was met in these runs, so these are the sequences that the results support:", ""]
-            lines += [f"- {name}" for name in dict.fromkeys(map(case_name, good))]
+        forward = {row.name for row, _, _ in values if "vcb_forward" in row.name}
+        found = sequences(values, leave_out=forward)
+        corners = list(dict.fromkeys(where.split()[0] for _, where, _ in values))
+        supported = [sequence for sequence, misses in found.items() if not any(misses.values())]
+        lines += ["Sequence", "--------", "",
+                  "Forward VCB is left out here, because the stress sequence misses it as well. A sequence is "
+                  f"supported when it meets every other bound at every corner run ({', '.join(corners)}).", "",
+                  table(["sequence", "missed"], [(sequence, "; ".join(f"{corner}: {', '.join(names)}" for corner, names in misses.items()
+                                                                      if names) or "nothing") for sequence, misses in found.items()]), ""]
+        if supported:
+            lines += ["The results support these sequences:", ""] + [f"- {sequence}" for sequence in supported]
         else:
-            lines.append("No run met every bound.")
-            forward = [row.name for row, _, _ in values if "vcb_forward" in row.name]
-            good, _ = sequences(values, leave_out=forward)
-            if good:
-                lines += ["Leaving out forward VCB, which the stress sequence misses as well, these runs met every "
-                          "other bound, so these are the sequences that the results support:", ""]
-                lines += [f"- {name}" for name in dict.fromkeys(map(case_name, good))]
-            else:
-                lines.append("No run met every bound but forward VCB either, so none of these sequences is supported.")
+            lines.append("None of these sequences is supported at every corner.")
         lines.append("")
     return "\n".join(lines)
 

@@ -57,10 +57,19 @@ def test_document_lists_failures(tmp_path, config):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_supported_sequences(tmp_path, config, order):
-    lines = ["powerup_vce,tt en_tied=1.0 stagger=0.0,1.38,V", "powerup_vce,tt en_tied=1.0 stagger=1e-06,2.1,V"]
+def test_sequences_over_corners(tmp_path, config, order):
+    lines = ["powerup_vce,tt en_tied=1.0 stagger=0.0 vbias1_first=1.0,1.38,V",
+             "powerup_vce,ss_cold en_tied=1.0 stagger=0.0 vbias1_first=1.0,1.56,V",
+             "powerup_vce,tt en_tied=1.0 stagger=1e-06 vbias1_first=0.0,1.45,V",
+             "powerup_vce,ss_cold en_tied=1.0 stagger=1e-06 vbias1_first=0.0,1.48,V"]
     values = record.values_of(write_values(tmp_path / "values.csv", lines[::order]), record.rows_of(config))
-    assert record.sequences(values) == (["tt en_tied=1.0 stagger=0.0"], ["tt en_tied=1.0 stagger=1e-06"])
+    assert record.sequences(values) == {
+        "rails together, EN tied": {"tt": [], "ss_cold": ["vce"]},
+        "VBIAS2 first by 1000 ns, EN tied": {"tt": [], "ss_cold": []},
+    }
+    text = record.document("powerup", values, [], "make powerup-staggered", "2026-12-20")
+    assert text.endswith("The results support these sequences:\n\n- VBIAS2 first by 1000 ns, EN tied\n")
+    assert "ss_cold: vce" in text
 
 
 @pytest.mark.parametrize("content", [None, "", "row,where,value,unit,netlist\nunknown,tt,1,V,schematic\n"])
@@ -84,6 +93,6 @@ def test_powerup_document_shows_a_case_once(tmp_path, config):
     values = record.values_of(write_values(tmp_path / "values.csv", lines), record.rows_of(config))
     text = record.document("powerup", values, [], "make powerup-staggered", "2026-12-20")
     assert text.count("tt, rails together, EN tied  ") == 1
-    assert "- tt, VBIAS1 first by 1000 ns, EN tied: vce" in text
-    assert "- tt, VBIAS2 first by 1000 ns, EN tied: vce" in text
-    assert text.endswith("support:\n\n- tt, rails together, EN tied\n")
+    assert "VBIAS1 first by 1000 ns, EN tied  tt: vce" in text
+    assert "VBIAS2 first by 1000 ns, EN tied  tt: vce" in text
+    assert text.endswith("The results support these sequences:\n\n- rails together, EN tied\n")
