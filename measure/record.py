@@ -32,7 +32,7 @@ exercise:
 
 The crossings are listed below. VDD12 sits at its low end (1.14 V) at the ss and ff crossings.
 The passive crossings keep the MOS devices typical at nominal rails and 27 C, and move the
-capacitors with the resistors, because both are passives of the same run.
+capacitors with the resistors, since both are passives.
 """
 
 POWERUP_TEXT = """\
