@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/soutx.sim.eye40/spec/eye40/tt
 
-.PHONY: all eye tables sources probes test check clean
+.PHONY: all eye tables sources probes layout test check clean
 
 all: check
 
@@ -23,10 +23,14 @@ sources:
 probes:
 	$(PYTHON) -m measure.devices probes
 
+# drawn eam_core into build/gds; the script also redraws doc/plots/eam_core_layout.png
+layout:
+	$(PYTHON) layout/eam_core.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending

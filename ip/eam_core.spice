@@ -26,7 +26,7 @@ xmkt te nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * Cn(OUT1 -> B2) about Cbc of Q2 (14 fF at Nx=8); Q1's Miller is small under its cascode, so B1
 * gets a pad of the same size
 xcn2 out1 b2 cap_cmim w=3u l=3u
-xcp1 b1 vss cap_cmim w=3u l=3u
+xcp1 vss b1 cap_cmim w=3u l=3u
 
 * DACS
 * DAC1 corrects imbalance only: LSB 0.1 mA
