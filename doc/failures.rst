@@ -101,3 +101,35 @@ Overshoot read from the level before the step
 At ss_cold, where the loop then sat at the end of its range, ``measure.bloop`` took the level just
 before the step as the initial peak and read 31 %. Fix: the initial peak is the largest excursion
 from the pre-step level, and a response that only creeps towards its final value reads 0 %.
+
+Cascode node split in two by the layout
+---------------------------------------
+The first drawn core placed each half of the cascode above its own half of Q1 and joined
+nothing else, so LVS found two c1 nets and six npn13G2 where the schematic has four once
+parallel units are merged. Fix: the two halves of c1 are joined by a Metal5 strap across the
+cascode row.
+
+B1's pad capacitor on the wrong plate
+-------------------------------------
+The schematic had B1 on the top plate of its pad capacitor, while the drawn pad mirrors Cn and
+puts B1 on the bottom plate, as Cn puts B2. LVS reported the plates exchanged. Fix: the pad is
+written as ``xcp1 vss b1`` in the schematic. The eye at ss_hot stayed at 0.626 V.
+
+Small pads and a short gate bar
+-------------------------------
+The first DRC run found Metal1 pads under the 0.09 um2 minimum area (M1.d) at the DAC1 cascode
+gate and at the keeper drains, and the tail gate bar ending 0.02 um past its outer contacts
+(Cnt.d asks for 0.07 um). Fix: larger pads and a bar 0.1 um longer at each end. A taller gate
+pad on the DAC1 cascode then came within 0.16 um of the source strips (M1.b), so that pad is
+widened sideways instead.
+
+Output wiring on the extracted core
+-----------------------------------
+With the first drawn core the whole IP's eye at ss_hot fell from 0.626 V to 0.597 V. Lumped
+capacitors in a copy of the schematic showed that the outputs alone explain the loss (0.597 V
+with 10 fF on each output), while 10 fF on each base changed nothing. The extraction gave
+11.6 fF on OUT1 and 11.0 fF on OUT2, about 2 fF of each in the 10 um wide heads of the load
+resistors. Fix: the collector strips are contacted by via stacks in place of Metal1 stubs, the
+OUT1 bus moved from Metal2 to a 0.4 um Metal4 line clear of the capacitor plates and of the
+cascode emitters, and the Q2 collectors join on Metal3 away from the VCAS bus. OUT2 came down to
+9.2 fF and the eye at ss_hot to 0.601 V.

@@ -128,11 +128,10 @@ class Core:
             self.box(METAL[3], x + 4.0, 0.4, x + 5.0, TAIL_Y + 1.1)
             self.via(x + 4.5, TAIL_Y + 1.5, 2, 3, 2, 2)
 
-            # collector up
-            self.box(METAL[1], x - 0.5, 1.1, x + 0.5, 4.6)
-            self.via(x, 4.3, 1, 3 if device == "q1" else 2, columns=2)
+            # collector up, straight from the strip
+            self.via(x, 1.24, 1, 3, columns=2)
             if device == "q1":
-                self.box(METAL[3], x - 0.5, 4.0, x + 0.5, CASCODE_Y + 0.4)
+                self.box(METAL[3], x - 0.5, 1.24, x + 0.5, CASCODE_Y + 0.4)
                 self.via(x, CASCODE_Y, 2, 3, 2, 2)
 
         # base buses
@@ -147,20 +146,21 @@ class Core:
         self.box(METAL[5], 0, 6.55, 3 * PITCH, 7.05)
 
         # Q2 collectors join at the centre and rise to the output
-        self.box(METAL[2], PITCH - 0.5, 4.0, 2 * PITCH + 0.5, 4.6)
-        self.via(CENTER, 4.3, 2, 3, 2)
-        self.box(METAL[3], CENTER - 0.5, 4.0, CENTER + 0.5, 16.4)
+        for x in (PITCH, 2 * PITCH):
+            self.box(METAL[3], x - 0.2, 1.24, x + 0.2, 2.8)
+        self.box(METAL[3], PITCH - 0.2, 2.4, 2 * PITCH + 0.2, 2.8)
+        self.box(METAL[3], CENTER - 0.25, 2.4, CENTER + 0.25, CASCODE_Y + 1.24)
 
     def cascodes(self):
         y = CASCODE_Y
         for x in (0, 3 * PITCH):
             self.place("npn4", x, y)
-            self.box(METAL[1], x + 4.0, y - 1.1, x + 5.0, 5.2)
-            self.via(x + 4.5, 5.5, 1, 2, columns=2)
-            self.box(METAL[1], x - 0.5, y + 1.3, x + 0.5, 14.8)
-            self.via(x, 14.5, 1, 2, columns=2)
-        self.box(METAL[2], 4.0, 5.2, 3 * PITCH + 5.0, 5.8)
-        self.label(2, "vcas", 3 * PITCH + 4.7, 5.5)
+            self.box(METAL[1], x + 4.0, y - 1.1, x + 5.0, 5.5)
+            self.via(x + 4.5, 5.75, 1, 2, columns=2)
+            self.via(x, y + 1.24, 1, 4, columns=2)
+            self.box(METAL[4], x - 0.2, y + 1.24, x + 0.2, 12.0)
+        self.box(METAL[2], 4.0, 5.6, 3 * PITCH + 5.0, 5.9)
+        self.label(2, "vcas", 3 * PITCH + 4.7, 5.75)
 
         # DAC2 cascode in the middle of the row
         x = 1.5 * PITCH
@@ -170,12 +170,11 @@ class Core:
         self.via(x + 5.5, y, 2, 4, 2, 2)
         self.box(METAL[4], x + 5.0, y + 0.4, x + 6.0, DAC_Y + 1.1)
         self.via(x + 5.5, DAC_Y + 1.5, 2, 4, 2, 2)
-        self.box(METAL[1], CENTER - 0.5, y + 1.3, CENTER + 0.5, 16.3)
-        self.via(CENTER, 16.0, 1, 3, columns=2)
+        self.via(CENTER, y + 1.24, 1, 3, columns=2)
 
         # output bus and its label
-        self.box(METAL[2], -0.5, 14.2, 3 * PITCH + 0.5, 14.8)
-        self.label(2, "out1", 3 * PITCH, 14.5)
+        self.box(METAL[4], -0.2, 11.8, 3 * PITCH + 0.2, 12.2)
+        self.label(4, "out1", 3 * PITCH, 12.0)
         self.label(3, "out2", CENTER, 12.0)
 
     def capacitors(self):
@@ -187,34 +186,31 @@ class Core:
             bus = -5.3 if side == "cn" else -4.3
             self.via(cx, bus, 2, 4)
             self.box(METAL[4], cx - 0.5, bus, cx + 0.5, cy - 1.8)
-            top = 14.5 if side == "cn" else 16.7
+            top = 12.9
             self.box(METAL[6], cx - 0.82, cy, cx + 0.82, top + 0.82)
             self.top_via(cx, top)
             if side == "cn":
-                self.via(cx, top, 2, 5)
+                self.via(cx, top, 4, 5)
+                self.box(METAL[4], cx - 0.205, 12.0, cx + 0.205, top)
             else:
                 self.place("ptap", cx - 0.39, top - 0.39)
                 self.via(cx, top, 1, 5)
 
     def loads(self):
-        y = 19.0
-        for name, x, rail, out_x in (("rl1", CENTER - 10.75, "vbias1", CENTER - 6.0),
-                                     ("rl2", CENTER + 0.75, "vbias2", CENTER + 6.0)):
+        # RL2 straight above the DAC2 cascode, RL1 anywhere along the OUT1 bus
+        y = 15.0
+        for x, rail, out_x in ((3.6, "vbias1", 8.6), (CENTER - 5.0, "vbias2", CENTER)):
             self.place("load", x, y)
             self.label(1, rail, x + 5.0, y + 1.93)
-            self.via(out_x, y - 0.28, 1, 3 if name == "rl2" else 2, columns=2)
-        # out1 rises on Metal2, out2 on Metal3
-        self.box(METAL[2], CENTER - 6.3, 14.5, CENTER - 5.7, y - 0.28)
-        self.box(METAL[3], CENTER - 0.5, 16.0, CENTER + 0.5, 17.5)
-        self.box(METAL[3], CENTER - 0.5, 16.9, CENTER + 6.5, 17.5)
-        self.box(METAL[3], CENTER + 5.5, 16.9, CENTER + 6.5, y - 0.28)
+            self.via(out_x, y - 0.28, 1, 4 if rail == "vbias1" else 3, columns=2)
+        self.box(METAL[4], 8.4, 12.0, 8.8, y - 0.28)
+        self.box(METAL[3], CENTER - 0.25, CASCODE_Y + 1.24, CENTER + 0.25, y - 0.28)
 
     def dac1_cascode(self):
-        x, y = 1.0, 15.5
+        x, y = 1.0, 14.4
         self.place("cascode_hv", x, y)
-        # drain (middle strip) down to out1
-        self.box(METAL[1], x + 0.9, y + 0.5, x + 1.06, 14.7)
-        self.via(x + 0.98, 14.5, 1, 2)
+        # drain (middle strip) down to the collector strip of the cascode below
+        self.box(METAL[1], x + 0.9, y + 0.5, x + 1.06, CASCODE_Y + 1.2)
         # sources joined on Metal2 and taken to DAC1 on Metal4
         for strip in (0.15, 1.81):
             self.via(x + strip, y + 9.6, 1, 2)
