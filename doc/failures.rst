@@ -128,8 +128,19 @@ Output wiring on the extracted core
 With the first drawn core the whole IP's eye at ss_hot fell from 0.626 V to 0.597 V. Lumped
 capacitors in a copy of the schematic showed that the outputs alone explain the loss (0.597 V
 with 10 fF on each output), while 10 fF on each base changed nothing. The extraction gave
-11.6 fF on OUT1 and 11.0 fF on OUT2, about 2 fF of each in the 10 um wide heads of the load
-resistors. Fix: the collector strips are contacted by via stacks in place of Metal1 stubs, the
-OUT1 bus moved from Metal2 to a 0.4 um Metal4 line clear of the capacitor plates and of the
-cascode emitters, and the Q2 collectors join on Metal3 away from the VCAS bus. OUT2 came down to
-9.2 fF and the eye at ss_hot to 0.601 V.
+11.6 fF on OUT1 and 11.0 fF on OUT2, and about 2 fF of each sits in the 10 um wide heads of the
+load resistors, which no wiring change can remove. Fix: the collector strips are contacted by
+via stacks in place of Metal1 stubs, the OUT1 bus is a 0.4 um Metal4 line clear of the capacitor
+plates and of the cascode emitters, the Q2 collectors join on Metal3 away from the VCAS bus, and
+RL2 sits straight above the DAC2 cascode. The extraction then gave 10.9 fF on OUT1 and 8.5 fF on
+OUT2, and the eye at ss_hot came back to 0.602 V (``signoff sim signoff/soutx.toml eye40 --corner
+ss_hot --samples 0``, 2026-12-20).
+
+Device probes on the extracted core
+-----------------------------------
+The idle and stress benches save every device node of the schematic through the hierarchy, for
+example ``xdut.xcore.xdac1.g0``. The extracted core is one flat subcircuit whose nets keep the
+schematic names with underscores (``xdac1_g0``), so 16 DAC nodes went unsaved, ``measure.devices``
+stopped and the idle run gave no figures. The stage's own nets (``c1``, ``te``, ``dn1``) keep
+their names and are found. Not fixed yet: the probe list and ``measure.devices`` must also look
+for the flattened names inside a drawn cell.

@@ -1,5 +1,3 @@
-"""Drawn output stage eam_core: kit devices from KLayout, placement and wiring in gdstk."""
-
 import argparse
 import os
 import sys
@@ -227,12 +225,10 @@ class Core:
     # TAIL AND DACS
 
     def fingers(self, device, x, y, ng, nets, rail_y, gate_nets, gate_tracks=None):
-        """Strips of a multi-finger lv nmos: `nets` per strip, vss strips run to the rail."""
+        """Multi-finger lv nmos with a net for each strip; vss strips run to the rail."""
         self.place(device, x, y)
-        strips = {}
         for j, net in enumerate(nets):
             sx = x + 0.15 + FINGER * j
-            strips.setdefault(net, []).append(sx)
             if net == "vss":
                 self.box(METAL[1], sx - 0.08, y + 3.0, sx + 0.08, rail_y)
         for k, net in enumerate(gate_nets):
@@ -243,7 +239,6 @@ class Core:
                 self.box(METAL[1], gx - 0.08, y - 0.33, gx + 0.08, track - 0.145)
                 self.box(METAL[1], gx - 0.105, track - 0.145, gx + 0.105, track + 0.145)
                 self.box(VIA[1], gx - 0.095, track - 0.095, gx + 0.095, track + 0.095)
-        return strips
 
     def tail(self):
         x, y = CENTER - (FINGER * 90 + 0.3) / 2, TAIL_Y
