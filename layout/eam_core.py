@@ -8,7 +8,7 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 
 # LAYERS
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2)}
@@ -25,7 +25,7 @@ FINGER = 0.58       # lv finger pitch at l=0.2u
 
 def kit_devices(path):
     """Draw the kit's PCells into one GDS file and return its path."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
     import klayout.db as pya
     sys.modules["pya"] = pya
