@@ -6,7 +6,7 @@ CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,r
 CROSSING_BENCHES := blevel bloop idle eye40 stab trim
 POWERUP_CASES := --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
 
-.PHONY: all eye tables sources probes test check clean crossings powerup-staggered
+.PHONY: all eye tables sources probes layout test check clean crossings powerup-staggered
 
 all: check
 
@@ -27,10 +27,14 @@ sources:
 probes:
 	$(PYTHON) -m measure.devices probes
 
+# drawn eam_core into build/gds; the script also redraws doc/plots/eam_core_layout.png
+layout:
+	$(PYTHON) layout/eam_core.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
