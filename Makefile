@@ -24,8 +24,9 @@ tables:
 sources:
 	$(PYTHON) bench/lib/gen_sources.py
 
+# the drawn core is simulated flat, so its inner nets take their extracted names
 probes:
-	$(PYTHON) -m measure.devices probes
+	$(PYTHON) -m measure.devices probes --drawn eam_core
 
 # drawn eam_core into build/gds; the script also redraws doc/plots/eam_core_layout.png
 layout:
@@ -40,7 +41,7 @@ check: test layout
 	@cat signoff/pending
 
 # Outside CI: each block's shortest bench at the crossings, recorded in doc/crossings.rst
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	signoff sim $(OUTSIDE) $(CROSSING_BENCHES) -j 2 --corner $(CROSSING_CASES) --out build/crossings/run \
 		> build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
@@ -48,7 +49,7 @@ crossings:
 		--log build/crossings/sim.log --command "make crossings" --out doc/crossings.rst && exit $$status
 
 # Outside CI: rails staggered in either order, EN low or tied high, recorded in doc/powerup.rst
-powerup-staggered:
+powerup-staggered: layout
 	@mkdir -p build/powerup
 	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner tt,ss_cold,ff_cold $(POWERUP_CASES) --out build/powerup/run \
 		> build/powerup/sim.log 2>&1; status=$$?; cat build/powerup/sim.log; \

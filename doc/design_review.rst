@@ -169,3 +169,103 @@ shortest bench that shows it.
        value.
      - ``bias_loop_stability`` row; known-answer tests in ``tests/test_bloop.py``
      - fixed
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was reviewed by simulation (schematic, 2026-12-20): one bench at one
+corner at a time, with the rail crossings and a loop-break run added, and by reading its
+netlists. The circuit was then mended along the revised plan, whose own review and trial are
+in the two tables that follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - ``vce_peak`` reached 1.567 V (Q2, ss_cold, VBIAS2 = 1.785 V) 8.9 ns after EN, with the trims
+       still at mid code. The loop's share of the inbuf tail was released while its error
+       amplifier was still unbiased, and B sat at 1.02 to 1.07 V for 5 ns.
+     - high
+     - @R1FIX@
+     - ``vce_peak``; own row ``b_dip`` (lowest pair-base common mode after EN against its final
+       value, at most 50 mV below)
+     - @R1STATUS@
+   * - R2
+     - The B-level loop had 5 to 16 dB of DC gain, was railed at every rail crossing, and a pmos
+       limiter held the inbuf tail at 4.7 mA where about 10 mA was needed (B +233 mV at ss_hot
+       with 2.625 V and 1.615 V).
+     - high
+     - @R2FIX@
+     - own rows ``b_level`` (-50 to 0 mV at the four rail crossings of every corner) and
+       ``loop_gain``, ``loop_phase_margin``, ``loop_gain_margin`` (``lstb``)
+     - @R2STATUS@
+   * - R3
+     - The core tail carried 7.4 to 8.8 mA against 9 mA and DAC2 2.6 to 3.0 mA against 3.2 mA at
+       mid code, because the L = 0.2 um units sat at 0.4 V against a 0.6 V diode.
+     - medium
+     - @R3FIX@
+     - ``blevel`` prints each tail, sink and DAC current; own rows hold each within 5 %
+     - @R3STATUS@
+   * - R4
+     - The inbuf pair's VCB reached -0.44 V while enabled at the ss_cold crossing and its cascode
+       -0.31 V at tt, because VCI divided the rail difference instead of following VBIAS2.
+     - medium
+     - @R4FIX@
+     - own row ``vcb_forward``
+     - @R4STATUS@
+   * - R5
+     - After EN fell, the follower-sink drains reached 2.04 V, the pair emitters 1.36 V and HDR
+       rose above VBIAS1. While disabled the inbuf cascodes were 0.72 V forward.
+     - high
+     - @R5FIX@
+     - own rows ``lv_voltage``, ``vcb_forward``, ``vce_disabled``, ``lv_voltage_disabled`` (the
+       last two with and without photocurrent)
+     - @R5STATUS@
+   * - R6
+     - ``stab`` kicked only the differential mode and looked 1 to 3 ns later, while the B-level
+       loop settles in about 18 ns, so no loop was excited.
+     - medium
+     - @R6FIX@
+     - ``stability`` and its own late-window row; ``lstb``
+     - @R6STATUS@
+   * - R7
+     - The README gave 69.5 GHz of bandwidth at tt, which was the ff_cold figure (27.9 GHz at tt,
+       18.4 GHz at ss_hot). The resonance of the pads with the junction fills the roll-off into a
+       shelf within 0.5 dB of -3 dB from 28 to 60 GHz.
+     - low
+     - ``ac`` also prints the in-band ripple, and the README gives the figures per corner.
+     - ``bandwidth`` (stretch)
+     - @R7STATUS@
+   * - R8
+     - Cn was 6.3 fF against 14.7 fF of Cbc(Q2). DAC1's cascode added 7.7 fF to OUT1 and DAC2's
+       10.7 fF to OUT2, and DAC1's cascode node floated at code 0.
+     - low
+     - Cn and B1's pad are 3 um by 3 um (14 fF), and DAC1's cascode node has a microamp keeper.
+     - own rows ``dac_capacitance`` (at most 10 fF an output); eye rows
+     - @R8STATUS@
+   * - R9
+     - Six raw-reader tests read case files that ``.gitignore`` kept out of the repository, so
+       they passed on a missing file. Five single changes to the measurements went through the
+       tests: overshoot counted on the first excursion only, drift as the last value less the
+       first, lv voltage across drain and source only or without the gate pairs, and a negative
+       correlation accepted.
+     - medium
+     - @R9FIX@
+     - ``tests/``
+     - @R9STATUS@
+   * - R10
+     - The documents disagreed with the netlists: the pair's Nx, four values of the parking level,
+       the VCE an npn would see on DAC1, and the inbuf current a side. Project files cited a plan
+       that is not in the repository.
+     - low
+     - Each figure was taken again from the netlists and the runs, and the reasons are stated
+       where the plan was cited. The README says how to run one bench at one corner.
+     - reading the README, the netlists and the documents once more against the final run
+     - @R10STATUS@

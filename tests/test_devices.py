@@ -82,6 +82,54 @@ def test_probes_command_writes_save_lines(tmp_path, run_process):
     assert lines[1:] == [f".save v({node})" for node in EXPECTED_NODES]
 
 
+# DRAWN CELLS
+
+def flat(node):
+    """A node as the flat extracted netlist of the drawn core_cell names it."""
+    return node.replace("xdut.xcore.xdac1.", "xdut.xcore.xdac1_")
+
+
+def test_drawn_cell_names_inner_nets_flat():
+    found = devices.find_devices(TOP, drawn=["CORE_CELL"])
+    expected = [(path, model, {terminal: flat(node) for terminal, node in nodes.items()})
+                for path, model, nodes in EXPECTED_DEVICES]
+    assert [(device.path, device.model, device.nodes) for device in found] == expected
+    assert devices.probe_nodes(found) == sorted(flat(node) for node in EXPECTED_NODES)
+    assert "xdut.xcore.xdac1_mid" in devices.probe_nodes(found)
+    assert "xdut.xcore.tail" in devices.probe_nodes(found)
+
+
+def test_drawn_leaf_cell_keeps_its_names():
+    assert devices.probe_nodes(devices.find_devices(TOP, drawn=["dac_cell"])) == EXPECTED_NODES
+
+
+def test_probes_command_with_a_drawn_cell(tmp_path, run_process):
+    out = tmp_path / "probes.spice"
+    outcome = run_process("devices", "probes", "--top", TOP, "--drawn", "core_cell", "--out", out)
+    assert outcome.code == 0, outcome.stderr
+    lines = out.read_text().splitlines()
+    assert "--drawn core_cell" in lines[0]
+    assert lines[1:] == [f".save v({node})" for node in sorted(flat(node) for node in EXPECTED_NODES)]
+
+
+def test_drawn_cell_that_is_not_there_fails(tmp_path, run):
+    out = tmp_path / "probes.spice"
+    outcome = run("devices", "probes", "--top", TOP, "--drawn", "nocell", "--out", out)
+    assert outcome.failed
+    assert "nocell" in outcome.stderr
+    assert not out.exists()
+
+
+def test_stress_on_a_drawn_cell_reads_the_flat_names(tmp_path, write_raw, run):
+    waveforms = {flat(node): values for node, values in quiet(xdut__xcore__xdac1__mid=(2, 1.50)).items()}
+    path = record(write_raw, tmp_path / "flat.raw", waveforms)
+    assert worst(run("devices", "stress", path, "--top", TOP, "--drawn", "core_cell"))["lv_max_v"] == \
+        (1.50, "xdut.xcore.xdac1.xm1", 2.0)
+    outcome = run("devices", "stress", path, "--top", TOP)
+    assert outcome.failed
+    assert "xdut.xcore.xdac1.mid" in outcome.stderr
+
+
 @pytest.mark.parametrize("case, message", [
     ("devices_undefined.spice", "buffer_cell"),
     ("devices_no_include.spice", "absent.spice"),
