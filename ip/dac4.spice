@@ -23,3 +23,22 @@ xmnp nb t g vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmpp nb tb g vdd12 sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmnd g tb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends dacbit
+
+* DAC1 SINK WITH ITS CASCODE
+* 0.1 mA LSB
+.subckt dacsink1 out vcd t3 t2 t1 t0 nb nk vdd12 vss
+xdac dn t3 t2 t1 t0 nb vdd12 vss dac4 lsb=1
+* hv nmos: an npn here would see up to 1.7 V VCE with the DAC off at ff
+xmc out vcd dn vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.3p ad=1.8p ps=23.2u pd=12u
+* keeper: at code 0 the cascode source would float
+xmk dn nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+.ends dacsink1
+
+* DAC2 SINK WITH ITS CASCODE
+* 0.4 mA LSB, 6 mA at full scale
+.subckt dacsink2 out vcd t3 t2 t1 t0 nb nk vdd12 vss
+xdac dn t3 t2 t1 t0 nb vdd12 vss dac4 lsb=4
+* npn for its small collector capacitance
+xqc out vcd dn vss npn13G2 Nx=4
+xmk dn nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+.ends dacsink2

@@ -29,15 +29,7 @@ xcn2 out1 b2 cap_cmim w=3u l=3u
 xcp1 vss b1 cap_cmim w=3u l=3u
 
 * DACS
-* DAC1 corrects imbalance only: LSB 0.1 mA
-xdac1 dn1 t1_3 t1_2 t1_1 t1_0 nb vdd12 vss dac4 lsb=1
-* hv nmos: an npn here would see up to 1.7 V VCE with the DAC off at ff
-xmc1 out1 vcd1 dn1 vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.3p ad=1.8p ps=23.2u pd=12u
-* keeper: at code 0 the cascode source would float
-xmkd1 dn1 nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* DAC2 restores the junction: LSB 0.4 mA
-xdac2 dn2 t2_3 t2_2 t2_1 t2_0 nb vdd12 vss dac4 lsb=4
-* npn for its small collector capacitance at OUT2; 6 mA at most
-xqc2 out2 vcd2 dn2 vss npn13G2 Nx=4
-xmkd2 dn2 nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* DAC1 corrects imbalance only, DAC2 restores the junction
+xsink1 out1 vcd1 t1_3 t1_2 t1_1 t1_0 nb nk vdd12 vss dacsink1
+xsink2 out2 vcd2 t2_3 t2_2 t2_1 t2_0 nb nk vdd12 vss dacsink2
 .ends eam_core
