@@ -1,23 +1,34 @@
-dac_capacitance: capacitance that DAC1 and DAC2 with their cascodes add to OUT1 and OUT2, every code, at 20 GHz
-.include ip/soutx.spice
+dac_capacitance: capacitance that each DAC path adds to its output at 20 GHz, every code
+.include ip/dac4.spice
 .include bench/lib/rails.spice
 
-ven en 0 {vdd12}
-vip inp vbias2 dc 0
-vin inn vbias2 dc 0
-vt13 t1_3 0 0
-vt12 t1_2 0 0
-vt11 t1_1 0 0
-vt10 t1_0 0 0
-vt23 t2_3 0 0
-vt22 t2_2 0 0
-vt21 t2_1 0 0
-vt20 t2_0 0 0
-xdut inp inn out1 out2 en t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 iref vbias1 vbias2 vdd12 0 soutx
+* NK AND NB
+* as the bias block makes them: the master diode on IREF, and 0.3 mA into three tail units
+xm0 iref iref 0 0 sg13_lv_nmos w=1.5u l=0.2u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xrnk iref nk 0 rppd w=1u l=2u
+xcnk nk 0 cap_cmim w=5u l=5u
+inb vdd12 nb 0.3m
+xm2 nb nb 0 0 sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+
+* CASCODE BASES
+* VCD1 from the bias block's divider on VBIAS1
+xrd1 vbias1 vcd1 0 rppd w=0.5u l=16u
+xrd2 vcd1 0 0 rppd w=0.5u l=32u
+xccd1 vcd1 0 cap_cmim w=10u l=10u
+vvcd2 svcd2 0 {vbias2 - 0.3}
+xrcd2 svcd2 vcd2 0 rppd w=0.5u l=9.8u
+xccd2 vcd2 0 cap_cmim w=10u l=10u
+
+* CODE
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+
+xsink1 out1 vcd1 t3 t2 t1 t0 nb nk vdd12 0 dacsink1
+xsink2 out2 vcd2 t3 t2 t1 t0 nb nk vdd12 0 dacsink2
 
 * OUTPUTS HELD AT THEIR MEAN LEVELS
-* Ideal sources fix every bias at the outputs, so that only the DAC path differs between the two
-* runs below and no load or bondwire enters the admittance.
 vo1 out1 0 dc {vdd - 0.35} ac 1
 vo2 out2 0 dc {vbias2 - 0.3} ac 1
 
@@ -25,12 +36,8 @@ vo2 out2 0 dc {vbias2 - 0.3} ac 1
 op
 let high = v(vdd12)
 
-* For each code the admittance of each output is taken at 20 GHz, then again with the DAC's own
-* cascode (xmc1 in eam_core, xqc2) scaled to a millionth, which cuts the whole DAC path off the
-* output. The difference is what the product's DAC path adds. Both outputs are driven at once
-* because no DAC path reaches the other output.
-* 20 GHz is the Nyquist frequency at 40 Gb/s. The figure grows towards lower frequencies, where
-* the DAC's own drain capacitance is still seen through the cascode.
+* Nothing but the DAC path hangs on each output, so the imaginary part of its admittance is
+* the whole figure. 20 GHz is the Nyquist frequency at 40 Gb/s.
 let dac1 = vector(16)
 let dac2 = vector(16)
 let code = 0
@@ -39,37 +46,24 @@ while code < 16
   let level2 = high * (floor(code / 4) - 2 * floor(code / 8))
   let level1 = high * (floor(code / 2) - 2 * floor(code / 4))
   let level0 = high * (code - 2 * floor(code / 2))
-  alter vt13 = $&level3
-  alter vt12 = $&level2
-  alter vt11 = $&level1
-  alter vt10 = $&level0
-  alter vt23 = $&level3
-  alter vt22 = $&level2
-  alter vt21 = $&level1
-  alter vt20 = $&level0
+  alter vt3 = $&level3
+  alter vt2 = $&level2
+  alter vt1 = $&level1
+  alter vt0 = $&level0
 
-  * the ac plots are left for the op plot, which holds the loop's vectors
+  * the loop's vectors live in the op plot
   ac lin 1 20g 20g
-  let with1 = -imag(i(vo1)) / (2 * pi * 20e9)
-  let with2 = -imag(i(vo2)) / (2 * pi * 20e9)
-  set with1 = "$&with1"
-  set with2 = "$&with2"
-  alter @n.xdut.xcore.xmc1.nsg13_hv_nmos[mult] = 1e-6
-  alter @q.xdut.xcore.xqc2.qnpn13g2[m] = 1e-6
-  ac lin 1 20g 20g
-  let without1 = -imag(i(vo1)) / (2 * pi * 20e9)
-  let without2 = -imag(i(vo2)) / (2 * pi * 20e9)
-  set without1 = "$&without1"
-  set without2 = "$&without2"
-  alter @n.xdut.xcore.xmc1.nsg13_hv_nmos[mult] = 1
-  alter @q.xdut.xcore.xqc2.qnpn13g2[m] = 1
+  let c1 = -imag(i(vo1)) / (2 * pi * 20e9)
+  let c2 = -imag(i(vo2)) / (2 * pi * 20e9)
+  set c1 = "$&c1"
+  set c2 = "$&c2"
   setplot op1
 
-  let dac1[code] = 1e15 * ($with1 - $without1)
-  let dac2[code] = 1e15 * ($with2 - $without2)
-  let c1 = dac1[code]
-  let c2 = dac2[code]
-  echo "code $&code: DAC1 $&c1 fF, DAC2 $&c2 fF"
+  let dac1[code] = 1e15 * $c1
+  let dac2[code] = 1e15 * $c2
+  let ff1 = dac1[code]
+  let ff2 = dac2[code]
+  echo "code $&code: DAC1 $&ff1 fF, DAC2 $&ff2 fF"
   let code = code + 1
 end
 
