@@ -38,7 +38,8 @@ xmk dn nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * 0.4 mA LSB, 6 mA at full scale
 .subckt dacsink2 out vcd t3 t2 t1 t0 nb nk vdd12 vss
 xdac dn t3 t2 t1 t0 nb vdd12 vss dac4 lsb=4
-* npn for its small collector capacitance
-xqc out vcd dn vss npn13G2 Nx=4
+* npn for its small collector capacitance. Nx=2 runs 3 mA a finger at full scale, past the fT
+* peak, which does not matter for a DC sink.
+xqc out vcd dn vss npn13G2 Nx=2
 xmk dn nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 .ends dacsink2
