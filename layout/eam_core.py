@@ -35,6 +35,7 @@ def kit_devices(path):
     layout.dbu = 0.001
     devices = {
         "npn4": ("npn13G2", dict(Nx=4)),
+        "npn2": ("npn13G2", dict(Nx=2)),
         "tail": ("nmos", dict(w="270u", l="0.2u", ng=90)),
         "dac1": ("nmos", dict(w="45u", l="0.2u", ng=15)),
         "dac2": ("nmos", dict(w="180u", l="0.2u", ng=60)),
@@ -160,14 +161,14 @@ class Core:
         self.box(METAL[2], 4.0, 5.6, 3 * PITCH + 5.0, 5.9)
         self.label(2, "vcas", 3 * PITCH + 4.7, 5.75)
 
-        # DAC2 cascode in the middle of the row
-        x = 1.5 * PITCH
-        self.place("npn4", x, y)
-        self.box(METAL[1], x + 4.0, y - 1.1, x + 5.0, 6.6)
-        self.label(1, "vcd2", x + 4.5, 7.0)
-        self.via(x + 5.5, y, 2, 4, 2, 2)
-        self.box(METAL[4], x + 5.0, y + 0.4, x + 6.0, DAC_Y + 1.1)
-        self.via(x + 5.5, DAC_Y + 1.5, 2, 4, 2, 2)
+        # DAC2 cascode centred in the row, emitter clear of the OUT2 riser
+        x = CENTER - 0.925
+        self.place("npn2", x, y)
+        self.box(METAL[1], x + 1.75, y - 1.1, x + 2.75, 6.6)
+        self.label(1, "vcd2", x + 2.25, 7.0)
+        self.via(x + 2.3, y, 2, 4, 2, 2)
+        self.box(METAL[4], x + 1.8, y + 0.4, x + 2.8, DAC_Y + 1.1)
+        self.via(x + 2.3, DAC_Y + 1.5, 2, 4, 2, 2)
         self.via(CENTER, y + 1.24, 1, 3, columns=2)
 
         # output bus and its label
