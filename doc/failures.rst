@@ -104,11 +104,39 @@ from the pre-step level, and a response that only creeps towards its final value
 
 DAC2 cascode over its capacitance budget
 ----------------------------------------
-The ``dac_capacitance`` bench holds both outputs at their mean levels and takes the admittance
-at 20 GHz with each DAC's cascode in place and then scaled to a millionth. DAC2 with its Nx=4 npn
-cascode adds 13.0 fF (ff_cold) to 15.2 fF (ss_hot) to OUT2, against 10 fF in the budget, while
-DAC1 with its hv nmos cascode adds 7.8 to 7.9 fF to OUT1. Fix: open. The cascode carries up to
-6 mA, and the trim search below asks for more DAC2 current, so it can't simply be made smaller.
+The first ``dac_capacitance`` bench held both outputs of the whole IP at their mean levels and
+took the admittance at 20 GHz with each DAC's cascode in place and then scaled to a millionth.
+DAC2 with its Nx=4 npn cascode added 13.0 fF (ff_cold) to 15.2 fF (ss_hot) to OUT2, against
+10 fF in the budget, while DAC1 with its hv nmos cascode added 7.8 to 7.9 fF to OUT1. That bench
+also scaled the cascodes by instance name, which fails on the extracted core.
+
+Fix: the DAC2 cascode is an Nx=2 npn13G2. Each DAC now forms one subcircuit with its cascode and
+keeper (``dacsink1``, ``dacsink2`` in ``ip/dac4.spice``), and the bench holds these two alone,
+with NB, NK and VCD1 made as the bias block makes them and VCD2 at VBIAS2 - 0.3 V behind its
+resistor. With the Nx=4 cascode and VCD2 at the old VBIAS2 - 0.45 V, the new bench reads 14.1 fF
+at tt and 15.2 fF at ss_hot, where the first one read 14.0 and 15.2 fF. The figures below are
+the DAC paths' schematic devices (``signoff sim signoff/soutx.toml dac_capacitance --corner X``,
+2026-12-20). The drawn wiring is not in them.
+
+=========  ==============  ================  ==============  ================
+corner     DAC1 mid (fF)   DAC1 max (code)   DAC2 mid (fF)   DAC2 max (code)
+=========  ==============  ================  ==============  ================
+tt         7.82            7.94 (15)         7.64            7.68 (15)
+ss_hot     7.72            7.78 (15)         8.46            8.49 (11)
+ss_cold    7.82            7.89 (15)         8.08            8.10 (7)
+ff_cold    7.89            8.03 (15)         7.05            7.09 (15)
+=========  ==============  ================  ==============  ================
+
+On the extracted core the whole IP's eye went from 0.602 V to 0.612 V at ss_hot and from
+0.760 V to 0.771 V at tt (``signoff sim signoff/soutx.toml eye40 --corner ss_hot --samples 0``,
+and the same at tt, 2026-12-20). The extraction puts 8.1 fF of wiring on OUT2, where it put
+8.5 fF before. At the ss_hot rail crossing with VBIAS1 = 2.375 V and VBIAS2 = 1.785 V the eye is
+0.595 V, still under the 0.6 V of ``eye_height_crossings``, against 0.586 V with the Nx=4 core.
+
+The smaller cascode costs DAC2 full-scale current, because its larger VBE leaves the unit sinks
+less drain voltage. At code 15, with OUT2 held at VBIAS2 - 0.3 V and VCD2 at VBIAS2 - 0.3 V,
+DAC2 sinks 4.14 mA at ss_hot where Nx=4 sinks 4.57 mA, and 5.28 against 5.44 mA at tt (a scratch
+deck on the schematic sinks, 2026-12-20). The trim search below loses range with it.
 
 DAC2 range short at the slow corners
 ------------------------------------
@@ -116,6 +144,12 @@ The trim search restores the mean junction bias at 2 mA of photocurrent to its v
 photocurrent and both DACs at 0 within 0.3 mV at tt and 0.9 mV at ff_cold, with DAC2 at code 15
 and 13. At ss_hot and ss_cold DAC2 runs out at code 15 with the bias still 28 and 31 mV low.
 Fix: open. DAC2 needs about two more codes of range at the slow corners.
+
+With the Nx=2 DAC2 cascode (above) and the extracted core, DAC2 runs out at code 15 at tt,
+ss_hot and ss_cold with the bias still 7.9, 50.3 and 47.3 mV low. At ff_cold the search ends
+0.16 mV off, at codes 5 and 15 (``signoff sim signoff/soutx.toml trim --corner X``, 2026-12-20).
+The Nx=4 core, run the same way, gave 28.0 mV at ss_hot. VCD2 is still VBIAS2 - 0.45 V in these
+runs, and raising it gives the unit sinks back some of the drain voltage.
 
 Staggered power-up
 ------------------
@@ -176,4 +210,6 @@ example ``xdut.xcore.xdac1.g0``. The extracted core is one flat subcircuit whose
 schematic names with underscores (``xdac1_g0``), so 16 DAC nodes went unsaved, ``measure.devices``
 stopped and the idle run gave no figures. The stage's own nets (``c1``, ``te``, ``dn1``) keep
 their names and are found. Not fixed yet: the probe list and ``measure.devices`` must also look
-for the flattened names inside a drawn cell.
+for the flattened names inside a drawn cell. Since the DAC sinks became subcircuits, the DAC
+nodes inside the extracted core are ``xsink1_dn``, ``xsink1_xdac_g0`` to ``xsink1_xdac_g3`` and
+``xsink1_xdac_xsw0_tb`` to ``xsink1_xdac_xsw3_tb``, and the same under ``xsink2``, 18 in all.

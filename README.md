@@ -32,8 +32,8 @@ drawn output stage and the datasheet are not built yet (see `signoff/pending`).
 | inbuf | `ip/inbuf.spice` | 50 Ohm terminations to VBIAS2, npn pair (Nx=3) with split 28 Ohm degeneration and common-base cascodes, 97 Ohm loads, hv pmos header |
 | coil | `ip/coil.spice` | 150 pH shunt-peaking coil with the series R for Q = 10 at 20 GHz |
 | predrv | `ip/predrv.spice` | two npn followers (Nx=3) with bypassed 50 Ohm collector resistors and 4 mA sinks |
-| eam_core | `ip/eam_core.spice` | Q1/Q2 (Nx=6) on a 9 mA lv nmos tail, cascode over Q1, 50 Ohm rppd loads, neutralization, DAC1 and DAC2 with their cascodes |
-| dac4 | `ip/dac4.spice` | 4-bit binary sink of 0.1 mA lv units switched at their gates |
+| eam_core | `ip/eam_core.spice` | Q1/Q2 (Nx=6) on a 9 mA lv nmos tail, cascode over Q1, 50 Ohm rppd loads, neutralization, the two DAC sinks |
+| dac4 | `ip/dac4.spice` | 4-bit binary sink of 0.1 mA lv units switched at their gates, and the DAC sinks dacsink1 (hv nmos cascode) and dacsink2 (npn cascode) with their keepers |
 | bias | `ip/bias.spice` | master diode, NB line, EN level shifter, cascode and DAC bases, B-level loop, parking |
 | soutx | `ip/soutx.spice` | top level with coils and estimated wire loads |
 
@@ -105,7 +105,7 @@ The eye above is the schematic at tt, drawn by `make eye` on 2026-12-20.
 - The header gate sequences enable and disable. It holds the inbuf tail line and the NB line
   low until the header is on, so no pre-charge switches were needed; the eye settles within
   12 ns of EN.
-- DAC2 sits under an npn cascode (Nx=4) for its small collector capacitance. DAC1 (1.5 mA at
+- DAC2 sits under an npn cascode (Nx=2) for its small collector capacitance. DAC1 (1.5 mA at
   most) keeps an hv nmos cascode, because an npn on OUT1 would see 1.7 V of VCE with the DAC off
   at ff.
 - When disabled, the follower bases are parked about 0.75 V below VBIAS1 and microamp keepers
