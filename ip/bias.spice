@@ -16,6 +16,21 @@ xmls2 enh enb vss vss sg13_hv_nmos w=10u l=0.45u m=3 as=3p ad=3p ps=20.6u pd=20.
 xmls3 enhb enh vbias1 vbias1 sg13_hv_pmos w=3u l=0.45u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmls4 enh enhb vbias1 vbias1 sg13_hv_pmos w=3u l=0.45u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 
+* HEADER GATE
+* pulled down through 2 kOhm when enabled, so that the loop's second actuator can lift it
+xmhgo hdrg enh vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=4 as=3p ad=3p ps=20.6u pd=20.6u
+xmhgd hdrg enh hgr vss sg13_hv_nmos w=10u l=0.45u m=4 as=3p ad=3p ps=20.6u pd=20.6u
+xrhg hgr vss vss rppd w=2u l=15u
+
+* HEADER TIMING REPLICA
+* HSEQ falls with the header gate's time constant; the tails and the NB line wait for it
+xmsqo hseq enh vbias1 vbias1 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmsqd hseq enh sqr vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xrsq sqr vss vss rppd w=0.5u l=40u
+xcsq hseq vss cap_cmim w=10u l=10u
+xmsbp hseqb hseq vbias1 vbias1 sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmsbn hseqb hseq vss vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
 * DISTRIBUTION
 * 0.3 mA intermediate branch, on only when enabled, charges the NB line in about 1 ns
 xm1 n1 nk vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
@@ -26,13 +41,10 @@ xmpu p1 en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * NB diode: three units of the tail
 xm2 nb nb vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmnbo nb enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* and held off until the header is on: the header gate's fall couples into the parked buffer
-* outputs, and the follower sinks would drag B down with them
-xmnbh nb hdrg vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xmnbh nb hseq vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 
 * CASCODE BASE
-* about VBIAS1 - 0.35 V: 1.3 kOhm carrying three units, and the cascode's base current. This
-* splits the forward bias between Q1 and the cascode (near -0.2 V each at the low rail crossing)
+* about VBIAS1 - 0.35 V: 1.3 kOhm carrying three units, and the cascode's base current
 xrcas vbias1 vcas vss rppd w=2u l=10u
 xccas vcas vbias1 cap_cmim w=20u l=20u
 xhcas vcas vdd12 scas vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.3p ad=1.8p ps=23.2u pd=12u
@@ -51,61 +63,77 @@ xccd2 vcd2 vss cap_cmim w=10u l=10u
 xhcd2 vcd2 vdd12 scd2 vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 xmcd2 scd2 nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 
-* B-LEVEL LOOP
-* reference 0.735 VBIAS2, which is VBIAS2 - 0.45 V at 1.7 V: a ratio of two rppd, so that it
-* does not move with the resistor corner; within 25 mV of VBIAS2 - 0.45 V over the rail range
-xrref1 vbias2 ref vss rppd w=0.5u l=12u
-xrref2 ref refb vss rppd w=0.5u l=34u
-xmref refb enh vss vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+* B TARGET
+* VBIAS2 - 0.47 V: half of IREF through an rppd hanging from VBIAS2
+xrref vbias2 ref vss rppd w=0.5u l=48.3u
+xhref ref vdd12 sref vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmref sref nk vss vss sg13_lv_nmos w=0.75u l=0.2u as=0.23p ad=0.23p ps=2.1u pd=2.1u
+
+* ERROR AMPLIFIER
 * pair-base common mode
 xrs1 b1 bcm vss rppd w=0.5u l=9.6u
 xrs2 b2 bcm vss rppd w=0.5u l=9.6u
-* error pair, 0.1 mA tail, 7.5 kOhm loads: the output swings 0.75 V, enough to turn the follower
-* off, while the collectors stay within 0.3 V below the bases
-xrla vbias2 eaa vss rppd w=0.5u l=14.4u
-xrlb vbias2 eab vss rppd w=0.5u l=14.4u
-xqa eaa bcm ee vss npn13G2 Nx=1
-xqb eab ref ee vss npn13G2 Nx=1
-* the hv device keeps the lv tail below 0.6 V when disabled, when the emitters follow VBIAS2
-xhea ee vdd12 sea vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
-xmea sea nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xmkea sea nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* degenerated npn pair, 0.2 mA, with an hv pmos mirror on VBIAS1
+xqa eaa bcm ea vss npn13G2 Nx=1
+xqb eout ref eb vss npn13G2 Nx=1
+xrea ea ee vss rppd w=0.5u l=4u
+xreb eb ee vss rppd w=0.5u l=4u
+xhee ee vdd12 see vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xmee see nb vss vss sg13_lv_nmos w=3u l=0.2u m=2 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmkee see nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 * dominant pole
-xcc eab vbias2 cap_cmim w=40u l=40u
-* NIT diode: 0.225 mA fixed from VDD12 plus 0 to 0.6 mA from the loop, so the inbuf tail stays
-* within about 2 to 8.5 mA, at enable too
-xmp3 nit p1 vdd12 vdd12 sg13_lv_pmos w=5u l=0.2u m=3 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-xmnit nit nit vss vss sg13_lv_nmos w=3u l=0.2u m=6 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-* BCM up -> EAB up -> more loop current -> more inbuf tail -> B down
-xmf ftop eab nit vss sg13_hv_nmos w=10u l=0.45u m=4 as=3p ad=3p ps=20.6u pd=20.6u
-* drain switch, sized to limit the loop current to about 0.6 mA; open when disabled
-xmftop ftop enhb vbias2 vbias2 sg13_hv_pmos w=9u l=0.45u as=2.7p ad=2.7p ps=18.6u pd=18.6u
-* the header gate itself holds the inbuf tail off, so the tail never runs before the header
-* is on (at enable) or after it is off (at disable); either way the buffer outputs would move
-* by a volt
-xmnito nit hdrg vss vss sg13_hv_nmos w=10u l=0.45u m=4 as=3p ad=3p ps=20.6u pd=20.6u
+xcc eout vss cap_cmim w=40u l=40u
 
-* HEADER GATE
-* the header gate is about 1 pF: fast both ways, so that the header is on before the inbuf tail
-* and off before the parked level is reached
-xmhg hdrg enh vss vss sg13_hv_nmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u pd=20.6u
-xmhgo hdrg enh vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=4 as=3p ad=3p ps=20.6u pd=20.6u
+* PRESET
+* while disabled EOUT is held one VBE above a replica of the tail at its floor, so that the
+* tail restarts low and B can only start above its final level
+xrpre vbias2 vpre vss rppd w=0.5u l=160u
+xqpre vpre vpre vfl vss npn13G2 Nx=1
+xmpre vfl vfl vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xhpre eout hseq vpre vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* TAIL ACTUATOR
+* follower from EOUT onto the inbuf tail gate, connected once the header is on
+xqfol vbias2 eout fe vss npn13G2 Nx=1
+xmfol fe nb vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xmkfol fe nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xhpass fe hseqb nit vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xmnito nit hseq vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xmnitb nit enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* HEADER ACTUATOR
+* a 1/30 replica of the inbuf tail drops across 5 kOhm from VBIAS1; past about 6 mA of tail
+* the drop turns on a pmos that lifts the header gate
+xmrep rpd nit vss vss sg13_lv_nmos w=3u l=0.2u m=2 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xhrep hx vdd12 rpd vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xrhx vbias1 hx vss rppd w=1u l=23u
+xphx hdrg hx vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u pd=20.6u
 
 * INBUF CASCODE BASE
-* about VBIAS2 + 0.68 V from a divider between the rails, so that the pair and its cascode
-* each take about 0.3 V of forward bias. The switch is at the VBIAS2 end: disabled, VCI rises to
-* VBIAS1 and holds the cascode emitters high while the buffer outputs float up after the tail
-* turns off
-xrci1 vbias1 vci vss rppd w=1u l=1.8u
-xrci2 vci cibot vss rppd w=1u l=10u
-xmsci vbias2 enhb cibot vbias1 sg13_hv_pmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+* enabled: VBIAS2 + VBE - 0.3 V, a diode over a node 0.3 V below VBIAS2, fed from an hv pmos
+* source that runs out about 0.1 V below VBIAS1
+xpcd pcg pcg vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xhpcd pcg vdd12 spcd vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmpcd spcd nb vss vss sg13_lv_nmos w=1.8u l=0.2u as=0.54p ad=0.54p ps=4.2u pd=4.2u
+xpci vci pcg vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xqci vci vci mci vss npn13G2 Nx=1
+xrmci vbias2 mci vss rppd w=2u l=8.6u
+xhmci mci vdd12 smci vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xmmci smci nb vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* disabled: one VBE below VBIAS1 on a keeper
+xqcik vbias1 vbias1 vci vss npn13G2 Nx=1
+xhcik vci vdd12 scik vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmcik scik nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xcci vci vss cap_cmim w=20u l=20u
 
 * POWER-DOWN PARKING LEVEL
-* about VBIAS1 - 0.75 V at 10 uA: parks the follower bases so that the followers and the pair
-* stay below 1.5 V of VCE when disabled. Hot, with VBIAS1 high, B comes within 10 mV of the
-* 1.32 V that the lv follower sinks allow
-xrpk vbias1 vpark vss rppd w=0.5u l=95u
-xhpk vpark vdd12 spk vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmpk spk nk vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* a copy of the B target one VBE lower than VPARK, so the parked followers put B near its
+* operating level
+xrpk vbias2 refp vss rppd w=0.5u l=48.3u
+xhpk refp vdd12 spk vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmpk spk nk vss vss sg13_lv_nmos w=0.75u l=0.2u as=0.23p ad=0.23p ps=2.1u pd=2.1u
+xqpk vpark vpark refp vss npn13G2 Nx=1
+xrpkt vbias1 vpark vss rppd w=0.5u l=190u
 .ends bias
