@@ -26,10 +26,13 @@ xrhg hgr vss vss rppd w=2u l=15u
 * HSEQ falls with the header gate's time constant; the tails and the NB line wait for it
 xmsqo hseq enh vbias1 vbias1 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmsqd hseq enh sqr vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrsq sqr vss vss rppd w=0.5u l=40u
+xrsq sqr vss vss rppd w=0.5u l=8u
 xcsq hseq vss cap_cmim w=10u l=10u
-xmsbp hseqb hseq vbias1 vbias1 sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmsbn hseqb hseq vss vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* two inverters with a high threshold: the tail starts as the header begins to conduct
+xmsbp hseqb hseq vbias1 vbias1 sg13_hv_pmos w=6u l=0.45u as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmsbn hseqb hseq vss vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmsdp hseqd hseqb vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmsdn hseqd hseqb vss vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * DISTRIBUTION
 * 0.3 mA intermediate branch, on only when enabled, charges the NB line in about 1 ns
@@ -41,7 +44,7 @@ xmpu p1 en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * NB diode: three units of the tail
 xm2 nb nb vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmnbo nb enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmnbh nb hseq vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xmnbh nb hseqd vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 
 * CASCODE BASE
 * about VBIAS1 - 0.35 V: 1.3 kOhm carrying three units, and the cascode's base current
@@ -84,7 +87,7 @@ xmkee see nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 * dominant pole
-xcc eout vss cap_cmim w=40u l=40u
+xcc eout vss cap_cmim w=65u l=65u
 
 * PRESET
 * while disabled EOUT is held one VBE above a replica of the tail at its floor, so that the
@@ -92,7 +95,7 @@ xcc eout vss cap_cmim w=40u l=40u
 xrpre vbias2 vpre vss rppd w=0.5u l=160u
 xqpre vpre vpre vfl vss npn13G2 Nx=1
 xmpre vfl vfl vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xhpre eout hseq vpre vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xhpre eout hseqd vpre vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * TAIL ACTUATOR
 * follower from EOUT onto the inbuf tail gate, connected once the header is on
@@ -100,7 +103,7 @@ xqfol vbias2 eout fe vss npn13G2 Nx=1
 xmfol fe nb vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xmkfol fe nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xhpass fe hseqb nit vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
-xmnito nit hseq vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xmnito nit hseqd vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 xmnitb nit enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * HEADER ACTUATOR
@@ -109,7 +112,10 @@ xmnitb nit enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmrep rpd nit vss vss sg13_lv_nmos w=3u l=0.2u m=2 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xhrep hx vdd12 rpd vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 xrhx vbias1 hx vss rppd w=1u l=23u
-xphx hdrg hx vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u pd=20.6u
+* low-pass of about 100 ns: the header path must stay well below the tail path's crossover
+xrhf hx hxf vss rppd w=0.5u l=380u
+xchf hxf vbias1 cap_cmim w=20u l=20u
+xphx hdrg hxf vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u pd=20.6u
 
 * INBUF CASCODE BASE
 * enabled: VBIAS2 + VBE - 0.3 V, a diode over a node 0.3 V below VBIAS2, fed from an hv pmos
