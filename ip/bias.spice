@@ -36,15 +36,25 @@ xmsdn hseqd hseqb vss vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8
 
 * DISTRIBUTION
 * 0.3 mA intermediate branch, on only when enabled, charges the NB line in about 1 ns
-xm1 n1 nk vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm1 n1 nk vss vss sg13_lv_nmos w=1.5u l=0.2u m=6 as=0.45p ad=0.45p ps=3.6u pd=3.6u
 xmen1 p1 en n1 vss sg13_lv_nmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
-xmp1 p1 p1 vdd12 vdd12 sg13_lv_pmos w=5u l=0.2u m=4 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-xmp2 nb p1 vdd12 vdd12 sg13_lv_pmos w=5u l=0.2u m=4 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xmp1 p1 p1 vdd12 vdd12 sg13_lv_pmos w=5u l=0.4u m=12 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xmp2 nb p1 vdd12 vdd12 sg13_lv_pmos w=5u l=0.4u m=12 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xmpu p1 en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* NB diode: three units of the tail
-xm2 nb nb vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* NB diode: three units of the tail under a cascode that holds their drain at the level of the
+* pair emitters, so that the short units mirror without channel-length error
+xm2 dref nb vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm2c nb vcgn dref vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmnbo nb enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmnbh nb hseqd vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+
+* NB CASCODE GATE
+* the B target less one VBE plus one Vgs, switched by ENH so that it is ready before NB
+xqcg vbias2 ref ecg vss npn13G2 Nx=1
+xrcgn vbias2 vcgn vss rppd w=0.5u l=140u
+xmcgd vcgn vcgn ecg vss sg13_lv_nmos w=0.3u l=0.2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xhcgs ecg enh scgs vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmcgs scgs nk vss vss sg13_lv_nmos w=1.5u l=0.2u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 
 * CASCODE BASE
 * about VBIAS1 - 0.35 V: 1.3 kOhm carrying three units, and the cascode's base current
@@ -61,7 +71,7 @@ xrd1 vtop vcd1 vss rppd w=0.5u l=16u
 xrd2 vcd1 vss vss rppd w=0.5u l=32u
 xccd1 vcd1 vss cap_cmim w=10u l=10u
 * VCD2: VBIAS2 - 0.45 V, so that the DAC2 npn keeps VCE below 1.45 V
-xrcd2 vbias2 vcd2 vss rppd w=0.5u l=9.8u
+xrcd2 vbias2 vcd2 vss rppd w=0.5u l=8.8u
 xccd2 vcd2 vss cap_cmim w=10u l=10u
 xhcd2 vcd2 vdd12 scd2 vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 xmcd2 scd2 nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
@@ -118,18 +128,21 @@ xchf hxf vbias1 cap_cmim w=20u l=20u
 xphx hdrg hxf vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u pd=20.6u
 
 * INBUF CASCODE BASE
-* enabled: VBIAS2 + VBE - 0.3 V, a diode over a node 0.3 V below VBIAS2, fed from an hv pmos
-* source that runs out about 0.1 V below VBIAS1
-xpcd pcg pcg vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xhpcd pcg vdd12 spcd vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmpcd spcd nb vss vss sg13_lv_nmos w=1.8u l=0.2u as=0.54p ad=0.54p ps=4.2u pd=4.2u
-xpci vci pcg vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* enabled: a diode over a node 0.3 V below VBIAS2, fed by 0.1 mA from VBIAS1 and switched by
+* ENH, so that VCI is up before the tail starts. The 1 kOhm beside the pmos source takes over at
+* the low rail crossing and leaves VCI a few tens of millivolts below VBIAS1
+xhpcd pcg enh spcd vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmpcd spcd nk vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xpcd pcg pcg vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xpci vci pcg vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xpcr vtci enhb vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xrcr vtci vci vss rppd w=4u l=15u
 xqci vci vci mci vss npn13G2 Nx=1
-xrmci vbias2 mci vss rppd w=2u l=8.6u
-xhmci mci vdd12 smci vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
-xmmci smci nb vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-* disabled: one VBE below VBIAS1 on a keeper
-xqcik vbias1 vbias1 vci vss npn13G2 Nx=1
+xrmci vbias2 mci vss rppd w=4u l=15u
+xhmci mci enh smci vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xmmci smci nk vss vss sg13_lv_nmos w=3u l=0.2u m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* disabled: about VBIAS1 - 0.45 V from a keeper through 225 kOhm
+xrcik vbias1 vci vss rppd w=0.5u l=430u
 xhcik vci vdd12 scik vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmcik scik nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xcci vci vss cap_cmim w=20u l=20u
