@@ -41,18 +41,21 @@ xmen1 p1 en n1 vss sg13_lv_nmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
 xmp1 p1 p1 vdd12 vdd12 sg13_lv_pmos w=5u l=0.4u m=12 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xmp2 nb p1 vdd12 vdd12 sg13_lv_pmos w=5u l=0.4u m=12 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xmpu p1 en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* NB diode: three units of the tail under a cascode that holds their drain at the level of the
-* pair emitters, so that the short units mirror without channel-length error
+* NB diode: three units of the tail under an hv cascode that holds their drain at the level of
+* the pair emitters, so that the short units mirror without channel-length error
 xm2 dref nb vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xm2c nb vcgn dref vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm2c nb vcgn dref vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 xmnbo nb enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmnbh nb hseqd vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 
 * NB CASCODE GATE
-* the B target less one VBE plus one Vgs, switched by ENH so that it is ready before NB
-xqcg vbias2 ref ecg vss npn13G2 Nx=1
-xrcgn vbias2 vcgn vss rppd w=0.5u l=140u
-xmcgd vcgn vcgn ecg vss sg13_lv_nmos w=0.3u l=0.2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* the parking copy of the B target less one VBE plus one Vgs, switched by ENH so that it is
+* ready before NB; disabled, it is cut off at both ends
+xqcg vbias2 refp ecg vss npn13G2 Nx=1
+xpcgn tcgn enhb vbias2 vbias2 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xrcgn tcgn vcgn vss rppd w=0.5u l=70u
+xhcgo vcgn enhb vss vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmcgd vcgn vcgn ecg vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhcgs ecg enh scgs vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmcgs scgs nk vss vss sg13_lv_nmos w=1.5u l=0.2u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 
@@ -91,29 +94,32 @@ xqa eaa bcm ea vss npn13G2 Nx=1
 xqb eout ref eb vss npn13G2 Nx=1
 xrea ea ee vss rppd w=0.5u l=4u
 xreb eb ee vss rppd w=0.5u l=4u
-xhee ee vdd12 see vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
-xmee see nb vss vss sg13_lv_nmos w=3u l=0.2u m=2 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xmkee see nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmee ee nb vss vss sg13_lv_nmos w=3u l=0.2u m=2 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmkee ee nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 * dominant pole
 xcc eout vss cap_cmim w=65u l=65u
 
 * PRESET
-* while disabled EOUT is held one VBE above a replica of the tail at its floor, so that the
-* tail restarts low and B can only start above its final level
+* while disabled EOUT is held one VBE above a replica of the tail below its lowest operating
+* point, so that the tail restarts low and B starts above its final level
 xrpre vbias2 vpre vss rppd w=0.5u l=160u
-xqpre vpre vpre vfl vss npn13G2 Nx=1
-xmpre vfl vfl vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xqpre vpre vpre vfl vss npn13G2 Nx=4
+xmpre vfl vfl vss vss sg13_lv_nmos w=2.4u l=0.2u as=0.72p ad=0.72p ps=5.6u pd=5.6u
 xhpre eout hseqd vpre vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xppre eout hseqb vpre vbias1 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * TAIL ACTUATOR
 * follower from EOUT onto the inbuf tail gate, connected once the header is on
-xqfol vbias2 eout fe vss npn13G2 Nx=1
+* the pass and the hold overlap for a moment at each edge: the hold is weak and the collector
+* resistor keeps the follower's VCE below 1.5 V without saturating it
+xrfol vbias2 cfol vss rppd w=0.5u l=2u
+xqfol cfol eout fe vss npn13G2 Nx=1
 xmfol fe nb vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xmkfol fe nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xhpass fe hseqb nit vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
-xmnito nit hseqd vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xmnito nit hseqd vss vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmnitb nit enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * HEADER ACTUATOR
@@ -129,22 +135,22 @@ xphx hdrg hxf vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u 
 
 * INBUF CASCODE BASE
 * enabled: a diode over a node 0.3 V below VBIAS2, fed by 0.1 mA from VBIAS1 and switched by
-* ENH, so that VCI is up before the tail starts. The 1 kOhm beside the pmos source takes over at
+* ENH, so that VCI is up before the tail starts. The 5 kOhm beside the pmos source takes over at
 * the low rail crossing and leaves VCI a few tens of millivolts below VBIAS1
 xhpcd pcg enh spcd vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmpcd spcd nk vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xpcd pcg pcg vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 xpci vci pcg vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 xpcr vtci enhb vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
-xrcr vtci vci vss rppd w=4u l=15u
+xrcr vtci vci vss rppd w=0.5u l=9.6u
 xqci vci vci mci vss npn13G2 Nx=1
 xrmci vbias2 mci vss rppd w=4u l=15u
 xhmci mci enh smci vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 xmmci smci nk vss vss sg13_lv_nmos w=3u l=0.2u m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-* disabled: about VBIAS1 - 0.45 V from a keeper through 225 kOhm
-xrcik vbias1 vci vss rppd w=0.5u l=430u
-xhcik vci vdd12 scik vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmcik scik nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* disabled: one VBE at a microamp above VBIAS2, which holds both the input pair and its
+* cascodes within 0.3 V of forward bias at the rail crossings
+xrcik vbias1 vci vss rppd w=0.5u l=290u
+xqcik vci vci vbias2 vss npn13G2 Nx=1
 xcci vci vss cap_cmim w=20u l=20u
 
 * POWER-DOWN PARKING LEVEL
