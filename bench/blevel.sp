@@ -45,6 +45,6 @@ echo "dac1_err_pct = $&dac1_err_pct"
 echo "dac2_err_pct = $&dac2_err_pct"
 echo "sinkp_err_pct = $&sinkp_err_pct"
 echo "sinkn_err_pct = $&sinkn_err_pct"
-print v(xdut.xpre.vcg) v(xdut.xbias.eout) v(xdut.nit) v(xdut.hdrg) v(xdut.xbias.hx) v(xdut.vci) v(xdut.vpark) v(xdut.nb) v(xdut.xcore.te) v(xdut.xpre.sp) v(xdut.xcore.dn2)
+print v(xdut.xin.tail) v(xdut.xpre.vcg) v(xdut.xbias.eout) v(xdut.nit) v(xdut.hdrg) v(xdut.xbias.hx) v(xdut.vci) v(xdut.vpark) v(xdut.nb) v(xdut.xcore.te) v(xdut.xpre.sp) v(xdut.xcore.dn2)
 .endc
 .end

@@ -101,3 +101,91 @@ Overshoot read from the level before the step
 At ss_cold, where the loop then sat at the end of its range, ``measure.bloop`` took the level just
 before the step as the initial peak and read 31 %. Fix: the initial peak is the largest excursion
 from the pre-step level, and a response that only creeps towards its final value reads 0 %.
+
+The notes below come from the repairs of Revision 2. Their figures are from the schematic, each
+from one bench at one corner with ``signoff sim signoff/soutx.toml BENCH --corner CORNER`` on
+2026-12-20.
+
+B-level loop railed at the rail crossings
+-----------------------------------------
+The first cut's loop (one npn pair with 7.5 kOhm loads into an hv nmos follower, and a pmos
+limiter on its output) had 5 to 16 dB of DC gain and capped the inbuf tail at 4.7 mA, so B sat
++233 mV high at ss_hot with 2.625 V and 1.615 V and -79 mV low at ss_cold with 2.375 V and 1.785 V.
+Fix: a degenerated npn pair with an hv pmos mirror load drives the inbuf tail gate through an
+npn follower, with no limiter. A 1/30 replica of the tail turns on a pmos that lifts the header
+gate once the tail passes about 6 mA, so the header absorbs the rest of the drop at the high
+crossings. After the fix the tail stays within 1.8 to 7.7 mA, the DC loop gain is 48 to 81 dB, and
+B is within -43 to -8 mV of VBIAS2 - 0.45 V at the sixteen crossing runs (blevel, lstb).
+
+Header path nearly unstable
+---------------------------
+The replica path to the header gate first had its pole at the header gate (2 kOhm and about
+1 pF) and 15 dB more gain than the tail path. The phase margin was 4.7 degrees at tt with 2.625 V
+and 1.615 V (lstb). Fix: a 100 ns low-pass between the replica's resistor and the actuator gate,
+so that the tail path alone sets the crossover. Phase margin 66 degrees at the worst run
+(ff_cold, 2.625 V and 1.615 V).
+
+B target off by 86 mV
+---------------------
+Half of IREF through an rppd was meant to give VBIAS2 - 0.47 V, but the copy's drain sits below
+the master's and it carries about 19.5 uA, so the target came out at VBIAS2 - 0.364 V at tt.
+Fix: the resistor is sized to the shift measured over the four corners, 48.3 um. The copy's
+error moves opposite to the resistor corner, so the shift spreads by about 15 mV over the
+corners (ref_offset_mv -40 to -12 mV).
+
+Inbuf pair stalled the simulator at enable
+------------------------------------------
+With the cascode base generator biased from NB, VCI still sat near VBIAS2 when the tail started,
+the inbuf pair went deep into saturation and ngspice stopped with 'timestep too small' in the
+pair 4 ns after EN (stress and enable at ss_cold). Fix: the VCI generator is switched by ENH
+and fed from the always-on NK line, so it is up before the header.
+
+Preset switch open at ss_cold
+-----------------------------
+The hv nmos that held the error amplifier's output at its preset level while disabled had 2.4 V
+on its gate and could not pass 1.35 V at ss_cold. EOUT floated to 2.13 V, the tail started at
+several times its final current and the inbuf tail gate reached 1.23 V (stress, ss_cold). Fix: a
+complementary pair of hv switches.
+
+B dipped after enable
+---------------------
+With the preset one VBE above a floor replica, the tail started near its value at the ss corner's
+own rails. At the low crossing it was too much, and B fell 290 mV below its final level 8 ns after
+EN (stress, ss_cold, VBIAS2 = 1.785 V), which put Q2 at 1.60 V of VCE. Fix: a preset 80 mV lower
+(a four-finger diode and a wider replica), so that the tail always restarts low and B starts
+above its final level.
+
+Error-amplifier tail in triode
+------------------------------
+After the preset fix B took 40 ns to come down from its start level, because the error pair's
+tail sat under an hv cascode with only 0.1 V left for the lv sink at ss_cold with VBIAS2 =
+1.785 V, and the amplifier slewed at a sixth of its design rate. Fix: no cascode, since the tail
+node never exceeds 1 V.
+
+Follower saturated at the enable edges
+--------------------------------------
+The NIT hold and the pass switch overlap for a fraction of a nanosecond at each edge. With the
+follower's collector on VBIAS2, its VCE reached 1.51 V (stress, ss_cold, VBIAS2 = 1.785 V). A
+5 kOhm collector resistor then saturated it and stalled the simulator. Fix: a weak hold
+(one 2 um hv device) and a 1 kOhm collector resistor.
+
+NB cascode gate above the lv limit
+----------------------------------
+The lv cascode that holds the NB diode's drain at the pair-emitter level needed 1.35 V on its gate
+at ss_cold with VBIAS2 = 1.785 V, over the 1.32 V that an lv device may see, and its generator
+floated to VBIAS2 when disabled. Fix: an hv cascode with an hv replica diode, and a generator
+cut off at both ends when disabled.
+
+Follower sinks in triode under their cascodes
+---------------------------------------------
+The hv cascodes added over the follower sinks ran at five times the density of their gate
+replica and left the sinks at 0.17 V, 25 % low at tt. Fix: cascodes twice as wide and a narrower
+replica diode (sink drains 0.33 to 0.36 V).
+
+Cascode base too low when disabled
+----------------------------------
+VCI when disabled was meant to sit 0.45 V below VBIAS1 from a 2 uA keeper through 225 kOhm. The
+keeper carries about 5 uA, so VCI came out near VBIAS2 and the inbuf pair was 0.83 V forward
+(stress, t = 0, ss_cold). VBIAS1 - 0.45 V is also too low at the low rail crossing at 0 C. Fix:
+VCI one small VBE above VBIAS2 from a 150 kOhm feed, which holds the pair and its cascodes near
+0.3 V forward at both crossings.
