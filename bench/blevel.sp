@@ -40,11 +40,14 @@ let dac1_err_pct = 100 * (dac1 / 0.8m - 1)
 let dac2_err_pct = 100 * (dac2 / 3.2m - 1)
 let sinkp_err_pct = 100 * (sinkp / 4m - 1)
 let sinkn_err_pct = 100 * (sinkn / 4m - 1)
+let sink_err_pct = sinkp_err_pct
+if abs(sinkn_err_pct) > abs(sinkp_err_pct)
+  let sink_err_pct = sinkn_err_pct
+end
 echo "core_err_pct = $&core_err_pct"
 echo "dac1_err_pct = $&dac1_err_pct"
 echo "dac2_err_pct = $&dac2_err_pct"
-echo "sinkp_err_pct = $&sinkp_err_pct"
-echo "sinkn_err_pct = $&sinkn_err_pct"
+echo "sink_err_pct = $&sink_err_pct"
 print v(xdut.xin.tail) v(xdut.xpre.vcg) v(xdut.xbias.eout) v(xdut.nit) v(xdut.hdrg) v(xdut.xbias.hx) v(xdut.vci) v(xdut.vpark) v(xdut.nb) v(xdut.xcore.te) v(xdut.xpre.sp) v(xdut.xcore.dn2)
 .endc
 .end

@@ -16,10 +16,18 @@ xload out1 out2 ctl eam_load
 vctl ctl 0 pwl(0 0 2n 2)
 
 .options method=gear reltol=1e-4
-.save v(xload.kc) v(xload.ka) v(en)
+.save v(xload.kc) v(xload.ka) v(en) v(xdut.b1) v(xdut.b2)
 .control
 tran 0.5p 45n 0 1p
 let vj = v(xload.kc) - v(xload.ka)
 write enable.raw vj v(en)
+
+* lowest pair-base common mode after EN against its level over the last 5 ns; a B that is
+* still coming down from above at the end only makes the figure larger
+let bcm = (v(xdut.b1) + v(xdut.b2)) / 2
+meas tran bfinal avg bcm from=40n to=45n
+meas tran blow min bcm from=20n to=45n
+let b_dip_mv = 1000 * (bfinal - blow)
+echo "b_dip_mv = $&b_dip_mv"
 .endc
 .end

@@ -28,11 +28,13 @@ xmsqo hseq enh vbias1 vbias1 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u p
 xmsqd hseq enh sqr vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrsq sqr vss vss rppd w=0.5u l=8u
 xcsq hseq vss cap_cmim w=10u l=10u
-* two inverters with a high threshold: the tail starts as the header begins to conduct
+* inverters with a high threshold: the tail starts as the header begins to conduct
 xmsbp hseqb hseq vbias1 vbias1 sg13_hv_pmos w=6u l=0.45u as=1.8p ad=1.8p ps=13.2u pd=13.2u
 xmsbn hseqb hseq vss vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsdp hseqd hseqb vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmsdn hseqd hseqb vss vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmsep hseqe hseqd vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmsen hseqe hseqd vss vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * DISTRIBUTION
 * 0.3 mA intermediate branch, on only when enabled, charges the NB line in about 1 ns
@@ -105,22 +107,27 @@ xcc eout vss cap_cmim w=85u l=85u
 * while disabled EOUT is held one VBE above a replica of the tail below its lowest operating
 * point, so that the tail restarts low and B starts above its final level
 xrpre vbias2 vpre vss rppd w=0.5u l=160u
-xqpre vpre vpre vfl vss npn13G2 Nx=4
+xqpre vpre vpre vfl vss npn13G2 Nx=1
 xmpre vfl vfl vss vss sg13_lv_nmos w=2.4u l=0.2u as=0.72p ad=0.72p ps=5.6u pd=5.6u
 xhpre eout hseqd vpre vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xppre eout hseqb vpre vbias1 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * TAIL ACTUATOR
 * follower from EOUT onto the inbuf tail gate, connected once the header is on
-* the pass and the hold overlap for a moment at each edge: the hold is weak and the collector
-* resistor keeps the follower's VCE below 1.5 V without saturating it
+* the collector resistor keeps the follower's VCE below 1.5 V while NIT is pulled down
 xrfol vbias2 cfol vss rppd w=0.5u l=2u
 xqfol cfol eout fe vss npn13G2 Nx=1
 xmfol fe nb vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xmkfol fe nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xhpass fe hseqb nit vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
-xmnito nit hseqd vss vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmnitb nit enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* the pass is two switches in series and the hold two in parallel: when EN falls the pass opens
+* and the hold closes at once, and at enable the pass waits for the header
+xhpass fe enh fp vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xhpase fp hseqe nit vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xmnito nit hseqd vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xmnitf nit enhi vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+* a local inverter of ENH, because ENHB rises 2 ns late under its load
+xmfip enhi enh vbias1 vbias1 sg13_hv_pmos w=6u l=0.45u as=1.8p ad=1.8p ps=13.2u pd=13.2u
+xmfin enhi enh vss vss sg13_hv_nmos w=3u l=0.45u as=0.9p ad=0.9p ps=7.2u pd=7.2u
 
 * HEADER ACTUATOR
 * a 1/30 replica of the inbuf tail drops across 5 kOhm from VBIAS1; past about 6 mA of tail

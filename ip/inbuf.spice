@@ -20,6 +20,9 @@ xmt tail nit vss vss sg13_lv_nmos w=3u l=0.2u m=60 as=0.9p ad=0.9p ps=6.6u pd=6.
 * keeper: below a microamp keeps the pair biased when disabled, because the npn's self-heating
 * network stalls the simulator at zero current; any more would pull the parked collectors down
 xmkt tail nk vss vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* the tail gate rises by half a volt in a fraction of a nanosecond at enable; this capacitor
+* keeps the gate-drain coupling from lifting the pair emitters past what the lv sink allows
+xct tail vss cap_cmim w=25u l=25u
 
 * LOADS
 xrla outn lp vss rppd w=6u l=2u
