@@ -98,8 +98,13 @@ xrea ea ee vss rppd w=0.5u l=2u
 xreb eb ee vss rppd w=0.5u l=2u
 xmee ee nb vss vss sg13_lv_nmos w=3u l=0.2u m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmkee ee nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=3 as=3p ad=3p ps=20.6u pd=20.6u
-xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=3 as=3p ad=3p ps=20.6u pd=20.6u
+xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.9u as=3p ad=3p ps=20.6u pd=20.6u
+xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.9u as=3p ad=3p ps=20.6u pd=20.6u
+* until NB is up the mirror carries only the keeper and EAA would sit one small VSG under
+* VBIAS1, which is 1.55 V of VCE on the pair at ff; a few microamps more meanwhile
+xhsa eaa hseqd sa vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhsb sa vdd12 sb vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmsa sb nk vss vss sg13_lv_nmos w=0.3u l=0.4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * dominant pole
 xcc eout vss cap_cmim w=85u l=85u
 
@@ -141,10 +146,11 @@ xchf hxf vbias1 cap_cmim w=20u l=20u
 xphx hdrg hxf vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u pd=20.6u
 
 * INBUF CASCODE BASE
-* enabled: a diode over a node about 0.2 V below VBIAS2, fed by 0.1 mA from VBIAS1 and switched by
-* ENH, so that VCI is up before the tail starts. The 5 kOhm beside the pmos source takes over at
-* the low rail crossing and leaves VCI a few tens of millivolts below VBIAS1
-xhpcd pcg enh spcd vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* enabled: a diode over a node about 0.2 V below VBIAS2, fed by 0.1 mA from VBIAS1. ENH switches
+* it over cascodes on VDD12, so that VCI is up before the tail starts. The 5 kOhm beside the pmos
+* source takes over at the low rail crossing and leaves VCI a few tens of millivolts below VBIAS1
+xhpcd pcg enh tpcd vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xhpcc tpcd vdd12 spcd vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmpcd spcd nk vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xpcd pcg pcg vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 xpci vci pcg vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
@@ -152,7 +158,8 @@ xpcr vtci enhb vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u
 xrcr vtci vci vss rppd w=0.5u l=9.6u
 xqci vci vci mci vss npn13G2 Nx=1
 xrmci vbias2 mci vss rppd w=4u l=7.9u
-xhmci mci enh smci vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xhmci mci enh tmci vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xhmcc tmci vdd12 smci vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 xmmci smci nk vss vss sg13_lv_nmos w=3u l=0.2u m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 * disabled: one VBE at a microamp above VBIAS2, which holds both the input pair and its
 * cascodes within 0.3 V of forward bias at the rail crossings

@@ -1,9 +1,10 @@
 .subckt predrv inp inn outp outn nb nk vpark vbias1 vss
 
 * FOLLOWERS
-* the bypassed 50 Ohm drops 0.2 V, which keeps VCE below 1.4 V at the VBIAS1-high crossing
-xrcp vbias1 colp vss rppd w=10u l=1.65u
-xrcn vbias1 coln vss rppd w=10u l=1.65u
+* the bypassed 70 Ohm drops 0.28 V, which keeps VCE below 1.5 V at the VBIAS1-high crossing
+* with B held at its target
+xrcp vbias1 colp vss rppd w=10u l=2.3u
+xrcn vbias1 coln vss rppd w=10u l=2.3u
 xcbp colp vss cap_cmim w=20u l=20u
 xcbn coln vss cap_cmim w=20u l=20u
 * Nx=3: 1.3 mA a finger at 4 mA, half the tables' fT peak current; a larger
@@ -25,7 +26,7 @@ xmsn sn nb vss vss sg13_lv_nmos w=3u l=0.2u m=40 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xrcg vbias1 vcg vss rppd w=0.5u l=240u
 xhcg vcg vcg dcg vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmcg dcg dcg vss vss sg13_lv_nmos w=0.3u l=0.2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xccg vcg vss cap_cmim w=10u l=10u
+xccg vcg vss cap_cmim w=30u l=30u
 
 * POWER-DOWN KEEPERS
 * inputs parked at VPARK and microamp sinks from the always-on line keep the followers biased
