@@ -189,3 +189,39 @@ keeper carries about 5 uA, so VCI came out near VBIAS2 and the inbuf pair was 0.
 (stress, t = 0, ss_cold). VBIAS1 - 0.45 V is also too low at the low rail crossing at 0 C. Fix:
 VCI one small VBE above VBIAS2 from a 150 kOhm feed, which holds the pair and its cascodes near
 0.3 V forward at both crossings.
+
+Tail running on after the header opened
+---------------------------------------
+With the NIT hold on ENHB, the inbuf tail stopped 2 ns after EN fell, because ENHB rises slowly
+under its load, while the header was already open. The tail pulled the buffer outputs to 0.57 V,
+B fell to 0.85 V and the inbuf pair was 1.02 V forward (stress, ss_cold, VBIAS2 = 1.615 V). Fix:
+a local inverter of ENH drives the hold, and the pass is two switches in series (ENH and a late
+copy of the header replica), so that it opens at once when EN falls and closes only after the
+hold has let go at enable.
+
+Tail gate coupling into the pair emitters
+-----------------------------------------
+When the pass closes, the inbuf tail gate rises by about 0.4 V in 0.3 ns, and the sink's
+gate-drain capacitance lifted the pair emitters, which carry only the keeper current, to 1.33 V
+(stress, ss_cold, VBIAS2 = 1.785 V). A stronger keeper pulled the parked buffer outputs down
+through the cascodes and parked B at 0.93 V, so it was dropped. Fix: about 1 pF on the tail node
+(lv_voltage 1.24 V there).
+
+Error pair at 1.55 V of VCE before NB
+-------------------------------------
+Until NB is up, the error pair carries only its keeper, so the mirror diode sits one small VSG
+under VBIAS1, and Q_a saw 1.55 V of VCE at ff_cold with VBIAS1 = 2.625 V, both disabled and in
+the first 2 ns after EN. Fix: about 20 uA more through the mirror diode while HSEQD holds the
+loop. A longer mirror did the same but railed the loop at ss_hot with 2.375 V and 1.785 V.
+
+Follower VCE at the high crossing
+---------------------------------
+With B now held at its target at ff_cold with 2.625 V and 1.615 V, the low follower reached
+1.528 V of VCE with T2 = 15 (stress). Fix: 70 Ohm collector resistors in place of 50 Ohm
+(1.492 V).
+
+Switched sinks above the lv limit
+---------------------------------
+The lv sinks of the VCI generator sat under hv switches gated by ENH, so their drains followed
+the switched nodes to 1.35 to 1.41 V at ff_cold. Fix: a cascode on VDD12 under each switch
+(lv_voltage 1.32 V at ff_cold).

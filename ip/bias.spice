@@ -98,13 +98,13 @@ xrea ea ee vss rppd w=0.5u l=2u
 xreb eb ee vss rppd w=0.5u l=2u
 xmee ee nb vss vss sg13_lv_nmos w=3u l=0.2u m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmkee ee nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.9u as=3p ad=3p ps=20.6u pd=20.6u
-xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.9u as=3p ad=3p ps=20.6u pd=20.6u
+xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=3 as=3p ad=3p ps=20.6u pd=20.6u
+xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=3 as=3p ad=3p ps=20.6u pd=20.6u
 * until NB is up the mirror carries only the keeper and EAA would sit one small VSG under
 * VBIAS1, which is 1.55 V of VCE on the pair at ff; a few microamps more meanwhile
 xhsa eaa hseqd sa vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhsb sa vdd12 sb vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmsa sb nk vss vss sg13_lv_nmos w=0.3u l=0.4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmsa sb nk vss vss sg13_lv_nmos w=0.3u l=0.2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * dominant pole
 xcc eout vss cap_cmim w=85u l=85u
 
