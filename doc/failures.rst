@@ -114,16 +114,17 @@ limiter on its output) had 5 to 16 dB of DC gain and capped the inbuf tail at 4.
 Fix: a degenerated npn pair with an hv pmos mirror load drives the inbuf tail gate through an
 npn follower, with no limiter. A 1/30 replica of the tail turns on a pmos that lifts the header
 gate once the tail passes about 6 mA, so the header absorbs the rest of the drop at the high
-crossings. After the fix the tail stays within 1.8 to 7.7 mA, the DC loop gain is 48 to 81 dB, and
-B is within -43 to -8 mV of VBIAS2 - 0.45 V at the sixteen crossing runs (blevel, lstb).
+crossings. After the fix the tail stays within 1.8 to 7.7 mA, the DC loop gain is 47 to 89 dB, and
+B is within -45 to -13 mV of VBIAS2 - 0.45 V at the sixteen crossing runs (blevel, lstb).
 
 Header path nearly unstable
 ---------------------------
 The replica path to the header gate first had its pole at the header gate (2 kOhm and about
 1 pF) and 15 dB more gain than the tail path. The phase margin was 4.7 degrees at tt with 2.625 V
 and 1.615 V (lstb). Fix: a 100 ns low-pass between the replica's resistor and the actuator gate,
-so that the tail path alone sets the crossover. Phase margin 66 degrees at the worst run
-(ff_cold, 2.625 V and 1.615 V).
+so that the tail path alone sets the crossover. Phase margin 61.5 degrees at the worst run
+(ff_cold, 2.625 V and 1.615 V), with the compensation capacitor enlarged as the error amplifier
+was made faster.
 
 B target off by 86 mV
 ---------------------
@@ -131,7 +132,7 @@ Half of IREF through an rppd was meant to give VBIAS2 - 0.47 V, but the copy's d
 the master's and it carries about 19.5 uA, so the target came out at VBIAS2 - 0.364 V at tt.
 Fix: the resistor is sized to the shift measured over the four corners, 48.3 um. The copy's
 error moves opposite to the resistor corner, so the shift spreads by about 15 mV over the
-corners (ref_offset_mv -40 to -12 mV).
+corners (B offset -45 to -13 mV).
 
 Inbuf pair stalled the simulator at enable
 ------------------------------------------
