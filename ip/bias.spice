@@ -161,8 +161,8 @@ xrmci vbias2 mci vss rppd w=4u l=7.9u
 xhmci mci enh tmci vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 xhmcc tmci vdd12 smci vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 xmmci smci nk vss vss sg13_lv_nmos w=3u l=0.2u m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-* disabled: one VBE at a microamp above VBIAS2, which holds both the input pair and its
-* cascodes within 0.3 V of forward bias at the rail crossings
+* disabled: one VBE at a microamp above VBIAS2, which shares the forward bias between the input
+* pair and its cascodes
 xrcik vbias1 vci vss rppd w=0.5u l=290u
 xqcik vci vci vbias2 vss npn13G2 Nx=1
 xcci vci vss cap_cmim w=20u l=20u
