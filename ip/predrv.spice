@@ -1,9 +1,10 @@
 .subckt predrv inp inn outp outn nb nk vpark vbias1 vss
 
 * FOLLOWERS
-* the bypassed 50 Ohm drops 0.2 V, which keeps VCE below 1.4 V at the VBIAS1-high crossing
-xrcp vbias1 colp vss rppd w=10u l=1.65u
-xrcn vbias1 coln vss rppd w=10u l=1.65u
+* the bypassed 70 Ohm drops 0.28 V, which keeps VCE below 1.5 V at the VBIAS1-high crossing
+* with B held at its target
+xrcp vbias1 colp vss rppd w=10u l=2.3u
+xrcn vbias1 coln vss rppd w=10u l=2.3u
 xcbp colp vss cap_cmim w=20u l=20u
 xcbn coln vss cap_cmim w=20u l=20u
 * Nx=3: 1.3 mA a finger at 4 mA, half the tables' fT peak current; a larger
@@ -12,11 +13,20 @@ xqfp colp inp outp vss npn13G2 Nx=3
 xqfn coln inn outn vss npn13G2 Nx=3
 
 * SINKS
-* 4 mA each; 100 Ohm above the lv sink keeps its drain below 1.2 V at ff
-xrep outp sp vss rppd w=5u l=1.85u
-xren outn sn vss rppd w=5u l=1.85u
+* 4 mA each under an hv cascode, so that no lv sink sees the parked level of B
+xrep outp cp vss rppd w=5u l=1.85u
+xren outn cn vss rppd w=5u l=1.85u
+xhcp cp vcg sp vss sg13_hv_nmos w=10u l=0.45u m=8 as=3p ad=3p ps=20.6u pd=20.6u
+xhcn cn vcg sn vss sg13_hv_nmos w=10u l=0.45u m=8 as=3p ad=3p ps=20.6u pd=20.6u
 xmsp sp nb vss vss sg13_lv_nmos w=3u l=0.2u m=40 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmsn sn nb vss vss sg13_lv_nmos w=3u l=0.2u m=40 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+
+* CASCODE GATE
+* an hv diode over an lv diode at the sinks' densities, fed from VBIAS1
+xrcg vbias1 vcg vss rppd w=0.5u l=240u
+xhcg vcg vcg dcg vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmcg dcg dcg vss vss sg13_lv_nmos w=0.3u l=0.2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xccg vcg vss cap_cmim w=30u l=30u
 
 * POWER-DOWN KEEPERS
 * inputs parked at VPARK and microamp sinks from the always-on line keep the followers biased
