@@ -3,15 +3,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/soutx.sim.eye40/spec/eye40/tt
 OUTSIDE := bench/outside.toml
 CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,res_wcs_hbt_bcs
-CROSSING_BENCHES := blevel bloop idle eye40 stab trim
+CROSSING_BENCHES := blevel lstb bloop idle eye40 stab trim
 POWERUP_CASES := --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
 
-.PHONY: all eye tables sources probes layout test check clean crossings powerup-staggered
+.PHONY: all eye tables sources probes layout extracted test check clean crossings powerup-staggered
 
 all: check
 
 # 40 Gb/s eye at typical, printed and plotted for the README
-eye:
+eye: extracted
 	signoff sim signoff/soutx.toml eye40 --corner tt --samples 0
 	$(PYTHON) -m measure.eye $(EYE_RUN)/eye40.raw --rate 40e9 --pattern prbs7 --plot doc/plots/eye40_tt.png
 	@echo "eye plot: doc/plots/eye40_tt.png"
@@ -32,16 +32,22 @@ probes:
 layout:
 	$(PYTHON) layout/eam_core.py
 
+# Magic's netlist of the drawn core with its parallel fingers merged, which the whole IP's benches
+# simulate; the core's own configuration signs off on Magic's netlist as it is
+extracted: layout
+	signoff extract signoff/eam_core.toml eam_core
+	$(PYTHON) layout/parallel.py build/extracted/eam_core.spice build/extracted/eam_core_merged.spice
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test extracted
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # Outside CI: each block's shortest bench at the crossings, recorded in doc/crossings.rst
-crossings: layout
+crossings: extracted
 	@mkdir -p build/crossings
 	signoff sim $(OUTSIDE) $(CROSSING_BENCHES) -j 2 --corner $(CROSSING_CASES) --out build/crossings/run \
 		> build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
@@ -49,7 +55,7 @@ crossings: layout
 		--log build/crossings/sim.log --command "make crossings" --out doc/crossings.rst && exit $$status
 
 # Outside CI: rails staggered in either order, EN low or tied high, recorded in doc/powerup.rst
-powerup-staggered: layout
+powerup-staggered: extracted
 	@mkdir -p build/powerup
 	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner tt,ss_cold,ff_cold $(POWERUP_CASES) --out build/powerup/run \
 		> build/powerup/sim.log 2>&1; status=$$?; cat build/powerup/sim.log; \

@@ -13,8 +13,14 @@ xdut inp inn out1 out2 en t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 iref vbias1 vb
 xload out1 out2 ctl eam_load
 vctl ctl 0 2
 
+* copy of a 50 Ohm load
+isense 0 rsense 5m
+xrsense rsense 0 0 rppd w=10u l=1.65u
+
 .control
 op
+let high = v(vdd12)
+let rload = v(rsense) / 5m
 
 * B LEVEL
 let b_offset_mv = 1000 * ((v(xdut.b1) + v(xdut.b2)) / 2 - v(vbias2) + 0.45)
@@ -29,25 +35,40 @@ echo "header_mv = $&header_mv"
 echo "vci_above_vbias2_v = $&vci_v"
 
 * MIRRORS
-* error of each current against its design value at mid code, in percent
-let core = @n.xdut.xcore.xmt.nsg13_lv_nmos[ids]
-let dac1 = @n.xdut.xcore.xdac1.xmu3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xdac1.xmu2.nsg13_lv_nmos[ids] + @n.xdut.xcore.xdac1.xmu1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xdac1.xmu0.nsg13_lv_nmos[ids]
-let dac2 = @n.xdut.xcore.xdac2.xmu3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xdac2.xmu2.nsg13_lv_nmos[ids] + @n.xdut.xcore.xdac2.xmu1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xdac2.xmu0.nsg13_lv_nmos[ids]
-let sinkp = @n.xdut.xpre.xmsp.nsg13_lv_nmos[ids]
-let sinkn = @n.xdut.xpre.xmsn.nsg13_lv_nmos[ids]
-let core_err_pct = 100 * (core / 9m - 1)
-let dac1_err_pct = 100 * (dac1 / 0.8m - 1)
-let dac2_err_pct = 100 * (dac2 / 3.2m - 1)
-let sinkp_err_pct = 100 * (sinkp / 4m - 1)
-let sinkn_err_pct = 100 * (sinkn / 4m - 1)
+* error of each current against its design value, in percent. The drawn core's devices are not
+* reachable by name, so the tail and DAC currents are read from the 50 Ohm loads with the
+* photocurrent off: trims at 0 for the tail (collector currents, 1 % under the tail's own), then
+* one DAC at a time at mid code. The loads' resistance comes from a copy of them in the bench.
+print v(xdut.xin.tail) v(xdut.xpre.vcg) v(xdut.xbias.eout) v(xdut.nit) v(xdut.hdrg) v(xdut.xbias.hx) v(xdut.vci) v(xdut.vpark) v(xdut.nb) v(xdut.xpre.sp)
+let sinkp_err_pct = 100 * (@n.xdut.xpre.xmsp.nsg13_lv_nmos[ids] / 4m - 1)
+let sinkn_err_pct = 100 * (@n.xdut.xpre.xmsn.nsg13_lv_nmos[ids] / 4m - 1)
 let sink_err_pct = sinkp_err_pct
 if abs(sinkn_err_pct) > abs(sinkp_err_pct)
   let sink_err_pct = sinkn_err_pct
 end
-echo "core_err_pct = $&core_err_pct"
-echo "dac1_err_pct = $&dac1_err_pct"
-echo "dac2_err_pct = $&dac2_err_pct"
 echo "sink_err_pct = $&sink_err_pct"
-print v(xdut.xin.tail) v(xdut.xpre.vcg) v(xdut.xbias.eout) v(xdut.nit) v(xdut.hdrg) v(xdut.xbias.hx) v(xdut.vci) v(xdut.vpark) v(xdut.nb) v(xdut.xcore.te) v(xdut.xpre.sp) v(xdut.xcore.dn2)
+
+* each operating point is a plot of its own, so the figures carry over as variables
+set rload = "$&rload"
+set high = "$&high"
+alter vctl dc = 0
+alter vt13 dc = 0
+alter vt23 dc = 0
+op
+let idle1 = (v(vbias1) - v(out1)) / $rload
+let idle2 = (v(vbias2) - v(out2)) / $rload
+let core_err_pct = 100 * ((idle1 + idle2) / 9m - 1)
+echo "core_err_pct = $&core_err_pct"
+set idle1 = "$&idle1"
+set idle2 = "$&idle2"
+alter vt13 dc = $high
+op
+let dac1_err_pct = 100 * (((v(vbias1) - v(out1)) / $rload - $idle1) / 0.8m - 1)
+echo "dac1_err_pct = $&dac1_err_pct"
+alter vt13 dc = 0
+alter vt23 dc = $high
+op
+let dac2_err_pct = 100 * (((v(vbias2) - v(out2)) / $rload - $idle2) / 3.2m - 1)
+echo "dac2_err_pct = $&dac2_err_pct"
 .endc
 .end

@@ -18,7 +18,7 @@ vctl ctl 0 pwl(0 0 2n 2)
 .options method=gear reltol=1e-4
 .save v(xload.kc) v(xload.ka) v(en) v(xdut.b1) v(xdut.b2)
 .control
-tran 0.5p 45n 0 1p
+tran 1p 45n 0 2p
 let vj = v(xload.kc) - v(xload.ka)
 write enable.raw vj v(en)
 

@@ -28,7 +28,7 @@ xmnd g tb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * 0.1 mA LSB
 .subckt dacsink1 out vcd t3 t2 t1 t0 nb nk vdd12 vss
 xdac dn t3 t2 t1 t0 nb vdd12 vss dac4 lsb=1
-* hv nmos: an npn here would see up to 1.7 V VCE with the DAC off at ff
+* hv nmos: an npn here would see about 1.6 V of VCE at code 0 at ff_cold
 xmc out vcd dn vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.3p ad=1.8p ps=23.2u pd=12u
 * keeper: at code 0 the cascode source would float
 xmk dn nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u

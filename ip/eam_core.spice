@@ -8,8 +8,7 @@ xrl1 vbias1 out1 vss rppd w=10u l=1.65u
 xrl2 vbias2 out2 vss rppd w=10u l=1.65u
 
 * SWITCHING PAIR AND CASCODE
-* Nx=8: 1.1 mA a finger when on, below the tables' fT peak (2.56 mA a finger) but the best eye at
-* ss_hot: 0.63 V against 0.61 V with Nx=6 and 0.55 V with Nx=4
+* Nx=8: 1.1 mA a finger when on, below the tables' fT peak (2.56 mA a finger)
 xq1 c1 b1 te vss npn13G2 Nx=8
 xq2 out2 b2 te vss npn13G2 Nx=8
 * base at VBIAS1 - 0.35 V splits the forward bias between Q1 and the cascode at a rail crossing

@@ -18,14 +18,16 @@ Crossings
 =========
 
 The sign-off corners move process, rails and temperature together. Here each block's shortest
-bench is run once at the crossings that the specification's ranges allow, outside CI, on the
-schematic (transistor netlists with estimated wire loads).
+bench is run once at the crossings that the specification's ranges allow, outside CI. The
+netlist is the one the sign-off simulates: the schematic of inbuf, predrv and bias with
+estimated wire loads, and the drawn eam_core extracted with its capacitance.
 
 The whole IP is simulated in every bench, so the benches are chosen by the block that they
 exercise:
 
-- bias: ``blevel`` (B level, an operating point), ``bloop`` (B-level loop overshoot) and ``idle``
-  (disabled current and the parked levels)
+- bias: ``blevel`` (B level and mirror currents, an operating point), ``lstb`` (loop gain and
+  phase margin of the B-level loop), ``bloop`` (B-level loop overshoot) and ``idle`` (disabled
+  current and the parked levels, with and without photocurrent)
 - inbuf, predrv and eam_core: ``eye40`` (40 Gb/s PRBS7 eye and bit errors with 2 mA of
   photocurrent) and ``stab`` (ringing after a differential kick and after a common-mode step)
 - the DACs: ``trim`` (codes that restore the junction bias at 2 mA of photocurrent)
@@ -43,8 +45,9 @@ The rails of the IP come from three supplies that need not rise together. The ``
 bench ramps VBIAS1 and VBIAS2 in 100 ns each, one ``stagger`` after the other in either order,
 with VDD12 and IREF ramping at 0.1 us. EN is either tied to VDD12 or held low until it rises at
 1.4 us in 1 ns. The input holds a static '0' and the photocurrent is off, so that nothing opposes
-a forward-biased junction. The run lasts 1.6 us with a 1 ns time step, on the schematic at tt and
-at the sign-off's ss_cold and ff_cold corners.
+a forward-biased junction. The run lasts 1.6 us with a 1 ns time step, at tt and at the
+sign-off's ss_cold and ff_cold corners, on the netlist that the sign-off simulates (the drawn
+eam_core extracted, the other blocks as schematics).
 
 Every npn13G2 and lv MOS is found in the netlist and checked over the whole run and, in the
 ``ramp_`` figures, up to 1.35 us (the ramps, before EN rises in the runs that hold it low). The
@@ -160,7 +163,7 @@ def document(kind, values, messages, command, date):
     else:
         lines = [POWERUP_TEXT]
     lines += ["Run", "---", "",
-              f"The figures below come from the schematic, made by ``{command}`` on {date}.", ""]
+              f"The figures below come from that netlist, made by ``{command}`` on {date}.", ""]
 
     failed = [(where, row, value) for row, where, value in values if status(row, value) != "met"]
     if kind == "crossings":
