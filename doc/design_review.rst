@@ -42,8 +42,8 @@ First review
      - lv units switched at their gates under one cascode. DAC2 uses an npn cascode (Nx=4) for its
        small collector capacitance; DAC1 (1.5 mA at most) keeps an hv nmos cascode, because an npn
        there would see 1.6 V of VCE with the DAC off at ff.
-     - ``eye_height`` at every corner; no bench yet prints the capacitance a DAC adds
-     - partly: the capacitance print is not built yet
+     - ``eye_height`` at every corner; own rows ``dac1_capacitance`` and ``dac2_capacitance``
+     - covered
    * - 4
      - The inbuf stack must absorb about 0.6 V of forward bias across two junctions.
      - medium
@@ -60,8 +60,8 @@ First review
      - The photocurrent budget left out the EAM's 40 Ohm.
      - medium
      - DAC2 LSB 0.4 mA (0 to 6 mA), DAC1 LSB 0.1 mA.
-     - a trim-search run at every corner (datasheet)
-     - not yet
+     - own row ``trim_residual`` (the ``trim`` command bench at every corner)
+     - covered; missed at the ss corners (listed)
    * - 7
      - Q2's VCE passes 1.5 V at VBIAS1 low, VBIAS2 high, ss, cold, trims 0.
      - high
@@ -88,8 +88,8 @@ First review
      - Either rail order at power-up forward-biases a junction.
      - medium
      - The datasheet states the sequence; staggered power-up runs outside CI.
-     - a make target of staggered power-up runs
-     - not yet
+     - ``make powerup-staggered``, recorded in ``doc/powerup.rst``
+     - covered
    * - 11
      - A 1.2 us power-up bench at the eye's time step costs up to two hours a corner.
      - medium
@@ -139,7 +139,7 @@ shortest bench that shows it.
        predriver that shifts the level down, or a narrower rail difference. Until then Q2 reaches
        1.567 V of VCE at ss_cold with VBIAS2 = 1.785 V, and ``vce_peak`` is pending there.
      - own row ``b_level`` (``blevel`` operating point at the four rail crossings, every corner)
-     - open, listed
+     - fixed by the two-actuator loop of the first cut's review (R2)
    * - 15
      - The planned power-down leaves Q2 with 1.7 V and the followers with 2.5 V of VCE once the
        disabled state has settled.
@@ -193,48 +193,48 @@ in the two tables that follow.
        still at mid code. The loop's share of the inbuf tail was released while its error
        amplifier was still unbiased, and B sat at 1.02 to 1.07 V for 5 ns.
      - high
-     - @R1FIX@
+     - While disabled the error amplifier's output is held at a replica level below the lowest operating point, and a replica of the header's timing releases NB and the tail once the header conducts, so B restarts above its final level.
      - ``vce_peak``; own row ``b_dip`` (lowest pair-base common mode after EN against its final
        value, at most 50 mV below)
-     - @R1STATUS@
+     - fixed: ``vce_peak`` 1.493 V worst (ff_cold, VBIAS2 = 1.615 V), ``b_dip`` 22.5 mV worst (ss_hot)
    * - R2
      - The B-level loop had 5 to 16 dB of DC gain, was railed at every rail crossing, and a pmos
        limiter held the inbuf tail at 4.7 mA where about 10 mA was needed (B +233 mV at ss_hot
        with 2.625 V and 1.615 V).
      - high
-     - @R2FIX@
+     - A degenerated npn error pair with an hv pmos mirror drives the inbuf tail first, then a 1/30 replica of the tail lifts the header gate past about 6 mA, with no limiter. The target is VBIAS2 - 0.475 V, half of IREF through an rppd hanging from VBIAS2.
      - own rows ``b_level`` (-50 to 0 mV at the four rail crossings of every corner) and
        ``loop_gain``, ``loop_phase_margin``, ``loop_gain_margin`` (``lstb``)
-     - @R2STATUS@
+     - fixed: B -45 to -13 mV, loop gain 47 dB or more, phase margin 61.6 degrees or more, gain margin 22.6 dB or more
    * - R3
      - The core tail carried 7.4 to 8.8 mA against 9 mA and DAC2 2.6 to 3.0 mA against 3.2 mA at
        mid code, because the L = 0.2 um units sat at 0.4 V against a 0.6 V diode.
      - medium
-     - @R3FIX@
+     - The NB diode sits under an hv cascode that holds its drain at the pair-emitter level. The 0.3 mA branch mirrored from IREF still runs at 0.40 V of drain voltage against the master's 0.67 V at ss_cold.
      - ``blevel`` prints each tail, sink and DAC current; own rows hold each within 5 %
-     - @R3STATUS@
+     - open: -13 to -17 % at the ss corners, +10 % at ff_cold (listed, three attempts)
    * - R4
      - The inbuf pair's VCB reached -0.44 V while enabled at the ss_cold crossing and its cascode
        -0.31 V at tt, because VCI divided the rail difference instead of following VBIAS2.
      - medium
-     - @R4FIX@
+     - VCI is a diode over a node 0.2 V below VBIAS2, clamped a few tens of millivolts below VBIAS1, and one microamp VBE above VBIAS2 when disabled.
      - own row ``vcb_forward``
-     - @R4STATUS@
+     - open: the input stack is still 0.36 to 0.47 V forward while enabled (listed, three attempts). Q2 keeps VCB >= -0.3 V over the whole T2 range
    * - R5
      - After EN fell, the follower-sink drains reached 2.04 V, the pair emitters 1.36 V and HDR
        rose above VBIAS1. While disabled the inbuf cascodes were 0.72 V forward.
      - high
-     - @R5FIX@
+     - B is parked at a copy of its target through the followers, the follower sinks have hv cascodes, and the tail pass is break-before-make with a fast hold at disable.
      - own rows ``lv_voltage``, ``vcb_forward``, ``vce_disabled``, ``lv_voltage_disabled`` (the
        last two with and without photocurrent)
-     - @R5STATUS@
+     - mostly fixed: ``vce_disabled`` 1.328 V and ``lv_voltage_disabled`` 1.269 V with and without photocurrent; ``lv_voltage`` 1.334 V at the enable edge (listed)
    * - R6
      - ``stab`` kicked only the differential mode and looked 1 to 3 ns later, while the B-level
        loop settles in about 18 ns, so no loop was excited.
      - medium
-     - @R6FIX@
+     - ``stab`` adds a 1 mA common-mode step into both pair bases and a window 20 to 30 ns after it; ``lstb`` breaks the loop at its sense inputs.
      - ``stability`` and its own late-window row; ``lstb``
-     - @R6STATUS@
+     - fixed: 0.06 mV late ringing worst (ss_cold)
    * - R7
      - The README gave 69.5 GHz of bandwidth at tt, which was the ff_cold figure (27.9 GHz at tt,
        18.4 GHz at ss_hot). The resonance of the pads with the junction fills the roll-off into a
@@ -242,14 +242,14 @@ in the two tables that follow.
      - low
      - ``ac`` also prints the in-band ripple, and the README gives the figures per corner.
      - ``bandwidth`` (stretch)
-     - @R7STATUS@
+     - fixed: 27.0 GHz at tt, 18.1 GHz at ss_hot, 67.8 GHz at ff_cold on the drawn core (stretch, printed)
    * - R8
      - Cn was 6.3 fF against 14.7 fF of Cbc(Q2). DAC1's cascode added 7.7 fF to OUT1 and DAC2's
        10.7 fF to OUT2, and DAC1's cascode node floated at code 0.
      - low
      - Cn and B1's pad are 3 um by 3 um (14 fF), and DAC1's cascode node has a microamp keeper.
      - own rows ``dac_capacitance`` (at most 10 fF an output); eye rows
-     - @R8STATUS@
+     - fixed: the DAC paths add 8.0 fF (DAC1) and 8.5 fF (DAC2) at most, with DAC2's cascode at Nx=2
    * - R9
      - Six raw-reader tests read case files that ``.gitignore`` kept out of the repository, so
        they passed on a missing file. Five single changes to the measurements went through the
@@ -257,9 +257,9 @@ in the two tables that follow.
        first, lv voltage across drain and source only or without the gate pairs, and a negative
        correlation accepted.
      - medium
-     - @R9FIX@
+     - The case files are committed under names that are not ignored, the tests assert the error each must give, and a known-answer case catches each of the five changes.
      - ``tests/``
-     - @R9STATUS@
+     - fixed: each change was tried by hand on a scratch copy and made a new test fail
    * - R10
      - The documents disagreed with the netlists: the pair's Nx, four values of the parking level,
        the VCE an npn would see on DAC1, and the inbuf current a side. Project files cited a plan
@@ -268,4 +268,80 @@ in the two tables that follow.
      - Each figure was taken again from the netlists and the runs, and the reasons are stated
        where the plan was cited. The README says how to run one bench at one corner.
      - reading the README, the netlists and the documents once more against the final run
-     - @R10STATUS@
+     - fixed for the documents read once more against the netlists
+
+Review of the revised plan
+--------------------------
+
+The revised plan was read once more against the first cut's levels before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 33 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Disabled with 2 mA of photocurrent, OUT2 sits 0.1 V above VBIAS2, and Q2 sees about 1.8 V
+       of VCE if B is pulled low.
+     - high
+     - B parked near its operating level and the pair emitters held.
+     - ``vce_disabled`` and ``lv_voltage_disabled`` at 0 and 2 mA
+   * - V2
+     - Q2's window: VCE <= 1.5 V at trims 0 needs B at least VBIAS2 - 0.42 V at 0 C, and
+       VCB >= -0.3 V at T2 = 15 needs B at most VBIAS2 - 0.35 V.
+     - high
+     - One-sided B window of -50 to 0 mV against VBIAS2 - 0.45 V.
+     - ``b_level``, ``vce_peak``, ``vcb_forward``
+   * - V3
+     - VCI = VBIAS2 + 0.6 V lies above VBIAS1 at the low rail crossing.
+     - medium
+     - VCI tracks VBE from VBIAS2 and is clamped below VBIAS1.
+     - ``vcb_forward`` (listed)
+   * - V4
+     - Mirror units with L >= 0.5 um would multiply the tail's gate area by about 6 and break the
+       enable time.
+     - high
+     - The units keep L = 0.2 um and the NB diode gets a replica drain.
+     - ``enable_time``, mirror rows
+   * - V5
+     - An hv nmos DAC2 cascode for 6 mA would add 50 to 90 fF to OUT2.
+     - medium
+     - DAC2 keeps an npn cascode, now Nx=2.
+     - ``dac2_capacitance``
+
+Trial of the revised plan
+-------------------------
+
+A trial of the loop changes on a copy of the first cut (schematic, 2026-12-20) gave four more
+cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 34 22
+
+   * - #
+     - What the trial showed
+     - Consequence
+     - Covered by
+   * - P1
+     - The start-up fix removed the dip of B after EN, but Q2 still reached 1.523 V at the EN
+       edge from B parked 380 mV low.
+     - B parked near its operating level.
+     - ``vce_peak``
+   * - P2
+     - A reference of 0.735 VBIAS2 erred by +27 and -17 mV at the VBIAS2 extremes.
+     - A target that follows VBIAS2 with a slope of 1.
+     - ``b_level``
+   * - P3
+     - The loop gain fell to 14 to 16 dB at the low crossings, and the two actuators overlapped at
+       ff_cold.
+     - A tail actuator with gain at its floor, and the actuators in sequence.
+     - ``bloop_gain``, ``b_level``
+   * - P4
+     - A loop starting from zero needed about 50 ns at the high crossing.
+     - The loop is preset near its final state at enable.
+     - ``enable_time``, ``b_dip``

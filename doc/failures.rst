@@ -210,12 +210,14 @@ The idle and stress benches save every device node of the schematic through the 
 example ``xdut.xcore.xdac1.g0``. The extracted core is one flat subcircuit whose nets keep the
 schematic names with underscores (``xdac1_g0``), so 16 DAC nodes went unsaved, ``measure.devices``
 stopped and the idle run gave no figures. The stage's own nets (``c1``, ``te``, ``dn1``) keep
-their names and are found. Not fixed yet: the probe list and ``measure.devices`` must also look
-for the flattened names inside a drawn cell. Since the DAC sinks became subcircuits, the DAC
-nodes inside the extracted core are ``xsink1_dn``, ``xsink1_xdac_g0`` to ``xsink1_xdac_g3`` and
+their names and are found. Since the DAC sinks became subcircuits, the DAC nodes inside the
+extracted core are ``xsink1_dn``, ``xsink1_xdac_g0`` to ``xsink1_xdac_g3`` and
 ``xsink1_xdac_xsw0_tb`` to ``xsink1_xdac_xsw3_tb``, and the same under ``xsink2``, 18 in all.
-=======
-The notes below come from the repairs of Revision 2. Their figures are from the schematic, each
+Fix: ``measure.devices`` takes the drawn cells (``--drawn eam_core``) and names every net of a
+subcircuit inside them the way the extraction does, for the probe list and for the stress
+figures alike.
+
+The notes below come from the repairs after the review of the first cut. Their figures are from the schematic, each
 from one bench at one corner with ``signoff sim signoff/soutx.toml BENCH --corner CORNER`` on
 2026-12-20.
 
@@ -339,3 +341,24 @@ Switched sinks above the lv limit
 The lv sinks of the VCI generator sat under hv switches gated by ENH, so their drains followed
 the switched nodes to 1.35 to 1.41 V at ff_cold. Fix: a cascode on VDD12 under each switch
 (lv_voltage 1.32 V at ff_cold).
+
+Benches that reached the core's devices by name
+-----------------------------------------------
+On the extracted core, ``blevel`` gave no figures: it read the tail and DAC currents from the
+devices' names (``@n.xdut.xcore.xmt...``), which the extraction renumbers, so the ``b_level`` row
+and the four mirror rows failed with a missing device (``signoff run``, 2026-12-20). Fix: the tail
+and DAC currents are read from the voltage across the 50 Ohm loads with the photocurrent off, one
+trim setting at a time, against a copy of the load resistor in the bench. The figures agree with
+the device currents within 0.2 % at tt, ss_cold and ff_cold. ``dac_capacitance`` scaled the
+cascodes by name in the same way and now measures the DAC sinks alone.
+
+Sign-off time on the drawn core
+-------------------------------
+With the drawn core in every bench the whole IP's sign-off took 32 minutes of wall time and 220
+minutes of CPU time on 8 cores (``signoff run signoff/soutx.toml``, 2026-12-20). An eye40 run took
+88 s against 38 s on the schematic, because Magic's netlist has each of the 216 MOS fingers as a
+device of its own, and ``b_dip`` ran ``enable`` twice more at each corner. Fix: ``make extracted``
+merges the parallel fingers of Magic's netlist into 60 devices with ``m`` (the eye at tt is the same
+to the last digit, 65 s a run), and ``b_dip`` runs at the corners' own rails, with ``enable`` at a
+2 ps step.
+

@@ -10,9 +10,9 @@ junction bias and to correct arm imbalance. The technique follows "70 Gb/s Low-P
 Differential Electro-Absorption Modulator Driver in 55 nm SiGe BiCMOS" (Journal of Lightwave
 Technology, 2019), sections III-C and IV.
 
-This is the first transistor-level cut. Every block is a hand-written SPICE subcircuit on the kit's
-devices, and the whole driver works at every corner of the sign-off. The Verilog-A model, the
-drawn output stage and the datasheet are not built yet (see `signoff/pending`).
+Every block is a hand-written SPICE subcircuit on the kit's devices. The output stage `eam_core`
+is drawn (`layout/eam_core.py`), passes DRC and LVS, and every bench of the whole IP simulates its
+extracted netlist. The Verilog-A model and the datasheet are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -29,115 +29,181 @@ drawn output stage and the datasheet are not built yet (see `signoff/pending`).
 
 | block | file | contents |
 |---|---|---|
-| inbuf | `ip/inbuf.spice` | 50 Ohm terminations to VBIAS2, npn pair (Nx=3) with split 28 Ohm degeneration and common-base cascodes, 97 Ohm loads, hv pmos header |
+| inbuf | `ip/inbuf.spice` | 50 Ohm terminations to VBIAS2, npn pair (Nx=3) with split degeneration and common-base cascodes, rppd loads, hv pmos header |
 | coil | `ip/coil.spice` | 150 pH shunt-peaking coil with the series R for Q = 10 at 20 GHz |
-| predrv | `ip/predrv.spice` | two npn followers (Nx=3) with bypassed 50 Ohm collector resistors and 4 mA sinks |
-| eam_core | `ip/eam_core.spice` | Q1/Q2 (Nx=6) on a 9 mA lv nmos tail, cascode over Q1, 50 Ohm rppd loads, neutralization, the two DAC sinks |
-| dac4 | `ip/dac4.spice` | 4-bit binary sink of 0.1 mA lv units switched at their gates, and the DAC sinks dacsink1 (hv nmos cascode) and dacsink2 (npn cascode) with their keepers |
-| bias | `ip/bias.spice` | master diode, NB line, EN level shifter, cascode and DAC bases, B-level loop, parking |
-| soutx | `ip/soutx.spice` | top level with coils and estimated wire loads |
+| predrv | `ip/predrv.spice` | two npn followers (Nx=3) with bypassed 70 Ohm collector resistors and 4 mA sinks under hv cascodes |
+| eam_core | `ip/eam_core.spice`, `layout/eam_core.py` | Q1/Q2 (Nx=8) on a 9 mA lv nmos tail, cascode over Q1, 50 Ohm rppd loads, neutralization (14 fF), the two DAC sinks; drawn, 57.6 um by 53.7 um |
+| dac4 | `ip/dac4.spice` | 4-bit binary sink of 0.1 mA lv units switched at their gates, and the DAC sinks dacsink1 (hv nmos cascode) and dacsink2 (npn cascode, Nx=2) with their keepers |
+| bias | `ip/bias.spice` | master diode, NB line, EN level shifter, header timing, cascode and DAC bases, B-level loop, VCI, parking |
+| soutx | `ip/soutx.spice` | top level with coils and estimated wire loads between the blocks |
 
-## Ports
+## Pins
 
-| port | direction | level | function |
+| pin | direction | level | limits |
 |---|---|---|---|
-| INP, INN | in | CM = VBIAS2 | data; INP - INN > 0 drives the junction to more reverse bias |
-| OUT1, OUT2 | out | about 2.15 V and 1.40 V mean | OUT1 to the EAM cathode, OUT2 to the anode |
-| EN | in | 1.2 V CMOS | high: enabled |
+| INP, INN | in | common mode VBIAS2 | 200 mVppd differential from a 50 Ohm source; 50 Ohm per side to VBIAS2 on chip; INP - INN > 0 drives the junction to more reverse bias |
+| OUT1, OUT2 | out | 2.14 V and 1.41 V mean at tt | OUT1 to the EAM cathode, OUT2 to the anode, each through a 200 pH bondwire into 50 fF of pad and ESD |
+| EN | in | 1.2 V CMOS | high: enabled; held low until the rails are up |
 | T1_3..T1_0, T2_3..T2_0 | in | 1.2 V CMOS | binary trims of DAC1 (LSB 0.1 mA) and DAC2 (LSB 0.4 mA); mid code 8 |
-| IREF | in | about 0.6 V | 50 uA sourced into the pin, enabled or not |
-| VBIAS1, VBIAS2, VDD12, VSS | supply | 2.5, 1.7, 1.2, 0 V | each within 5 %; 0 to 95 C |
+| IREF | in | 0.55 to 0.67 V over the corners | 50 uA sourced into the pin from VDD12, enabled or not |
+| VBIAS1 | supply | 2.5 V | 2.375 to 2.625 V |
+| VBIAS2 | supply | 1.7 V | 1.615 to 1.785 V, independently of VBIAS1 |
+| VDD12 | supply | 1.2 V | 1.14 to 1.26 V |
+| VSS | supply | 0 V | |
 
-Power-up sequence: VBIAS1 not later than VBIAS2, and EN low until the rails are up. The staggered
-power-up runs that check this are not built yet.
+The temperature range is 0 to 95 C.
+
+## Power-up and trim
+
+The staggered power-up runs (`make powerup-staggered`, 2026-12-21, at tt, ss_cold and ff_cold on
+the drawn core) found no sequence yet that keeps every npn13G2 within 1.5 V of VCE while the rails
+ramp, so no power-up sequence is supported without a stress excursion. The least stressful is
+VBIAS1 and VBIAS2 ramped together with EN tied to VDD12: the bias block's tail follower reaches
+1.61 to 1.65 V of VCE for a few nanoseconds at the end of the ramp, and no current flows forward
+through the EAM. VBIAS2 ahead of VBIAS1 forward-biases the EAM with 4 to 7 mA. VBIAS1 ahead, or EN
+held low through the ramp, takes a predriver follower to 2.1 to 2.5 V while the parking level
+settles. The record is `doc/powerup.rst`, and the open item is in `signoff/pending`.
+
+The DACs restore the junction's mean reverse bias at 2 mA of photocurrent to its value with no
+photocurrent and both DACs at code 0. The `trim` bench finds the codes at each corner:
+
+| corner | T1 | T2 | residual |
+|---|---|---|---|
+| tt | 1 | 15 | 0.86 mV |
+| ss_hot | 0 | 15 | 31.8 mV (DAC2 out of range) |
+| ss_cold | 0 | 15 | 27.5 mV (DAC2 out of range) |
+| ff_cold | 6 | 15 | 0.23 mV |
+
+Q2 keeps its collector-base junction within 0.3 V of forward bias over the whole T2 range from 0
+to 15 (0.19 to 0.24 V forward at T2 = 15 with 2 mA of photocurrent, in the stress runs of the
+schematic).
 
 ## Results
 
-All figures are from the schematic (transistor netlists with estimated wire loads, no extracted
-layout), from `signoff run signoff/soutx.toml` on 2026-12-20, at the four sign-off corners: tt
-(27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold (ss, rails -5 %, 0 C) and ff_cold
-(ff, rails +5 %, 0 C). The worst corner is given. None comes from the model, which is not built
-yet.
+The figures come from `signoff run signoff/soutx.toml` on 2026-12-20. Every bench simulates
+the whole IP: inbuf, predrv and bias as schematics with estimated wire loads, and eam_core as its
+drawn layout, extracted with capacitance only. None comes from the model, which is not built yet.
+The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold (ss, rails -5 %,
+0 C) and ff_cold (ff, rails +5 %, 0 C), and the worst corner is given.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| eye height, 40 Gb/s, 2 mA photocurrent | >= 0.6 V | 0.631 V (0.777 V at tt) | ss_hot | met |
-| eye height, 5 mismatch samples | >= 0.6 V | 0.734 V | tt, sample 1 | met |
-| eye width, 40 Gb/s | >= 0.6 UI | 0.942 UI | ss_hot | met |
-| junction drift over 31 identical bits | <= 20 mV | 7.2 mV | ff_cold | met |
-| peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.567 V | ss_cold, VBIAS2 = 1.785 V | missed (pending) |
-| total power | <= 110 mW | 63.8 mW | tt | met |
-| disabled current at 95 C | <= 200 uA | 104 uA | ff_cold | met |
-| enable to a settled eye | <= 20 ns | 11.9 ns | ss_cold | met |
+| eye height, 40 Gb/s, 2 mA photocurrent | >= 0.6 V | 0.647 V (0.772 V at tt) | ss_hot | met |
+| eye height, 5 mismatch samples | >= 0.6 V | 0.716 V | tt, sample 3 | met |
+| eye width, 40 Gb/s | >= 0.6 UI | 0.921 UI | ss_hot | met |
+| junction drift over 31 identical bits | <= 20 mV | 3.98 mV | ff_cold | met |
+| peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.493 V | ff_cold, VBIAS2 = 1.615 V | met |
+| total power | <= 110 mW | 64.2 mW | tt | met |
+| disabled current at 95 C | <= 200 uA | 182 uA | ff_cold | met |
+| enable to a settled eye | <= 20 ns | 14.8 ns | ss_cold | met |
 | bit errors at tt / every corner | 0 | 0 | all | met |
-| ringing 1 to 3 ns after a kick | <= 5 mV | 0.005 mV | ff_cold | met |
-| B-level loop overshoot | <= 20 % | 0.65 % | ff_cold | met |
-| junction step after power-up | >= 0.6 V | 0.748 V | ss_cold | met |
+| ringing 1 to 3 ns after a kick | <= 5 mV | 0.0045 mV | ff_cold | met |
+| B-level loop overshoot | <= 20 % | 1.46 % | ff_cold | met |
+| junction step after power-up | >= 0.6 V | 0.790 V | ss_cold | met |
 | model against transistors | <= 10 % | | | not built (pending) |
-| bandwidth (stretch) | >= 30 GHz | 18.4 GHz (69.5 GHz at tt) | ss_hot | missed, printed only |
-| eye width at 50 Gb/s (stretch) | >= 0.5 UI | 0.899 UI | ss_cold | met |
+| bandwidth (stretch) | >= 30 GHz | 18.1 GHz (27.0 GHz at tt, 19.7 at ss_cold, 67.8 at ff_cold) | ss_hot | missed, printed only |
+| eye width at 50 Gb/s (stretch) | >= 0.5 UI | 0.875 UI | ss_hot | met |
 
-The project's own rows, with the plan's bounds:
+The project's own rows:
 
 | row | bound | worst figure | where | status |
 |---|---|---|---|---|
-| forward VCB of any npn13G2 in the stress sequence | <= 0.3 V | 0.776 V | ff_cold, VBIAS2 = 1.785 V | missed (pending) |
-| voltage across any lv MOS in the stress sequence | <= 1.32 V | 2.04 V | ff_cold, VBIAS2 = 1.615 V | missed (pending) |
-| VCE of any npn13G2, settled disabled state, 95 C | <= 1.5 V | 1.312 V | ff_cold | met |
-| voltage across any lv MOS, settled disabled state, 95 C | <= 1.32 V | 1.312 V | ff_cold | met |
-| B level at the four rail crossings | within 50 mV | +233 mV | ss_hot, 2.625 V / 1.615 V | missed (pending) |
+| eye height at the four rail crossings | >= 0.6 V | 0.600 V | ss_cold, 2.375 V / 1.785 V | met, by 0.2 mV |
+| bit errors at the four rail crossings | 0 | 0 | all | met |
+| B level against VBIAS2 - 0.45 V at the rail crossings | -50 to 0 mV | -44.7 mV | ff_cold, 2.625 V / 1.785 V | met |
+| B-level loop DC gain, phase and gain margin | >= 25 dB, 60 deg, 10 dB | 47.3 dB, 61.6 deg, 22.6 dB | ss_cold low crossing; ff_cold 2.625 V / 1.615 V | met |
+| lowest B after EN below its final level | <= 50 mV | 11.4 mV | ss_hot | met |
+| ringing 20 to 30 ns after a common-mode step | <= 5 mV | 0.060 mV | ss_cold | met |
+| core tail, DAC1, DAC2 and sink currents | within 5 % | -13.0, -14.8, -16.9, -16.8 % | ss corners | missed (pending) |
+| capacitance DAC1 and DAC2 add to their outputs | <= 10 fF | 8.03 and 8.49 fF | ff_cold, ss_hot | met |
+| junction bias left after the trim search | <= 10 mV | 31.8 mV | ss_hot | missed (pending) |
+| forward VCB of any npn13G2 in the stress sequence | <= 0.3 V | 0.470 V | ff_cold, VBIAS2 = 1.615 V | missed (pending) |
+| voltage across any lv MOS in the stress sequence | <= 1.32 V | 1.334 V | ss_hot, VBIAS2 = 1.785 V | missed (pending) |
+| VCE of any npn13G2, disabled, 95 C, 0 and 2 mA | <= 1.5 V | 1.328 V | ff_cold | met |
+| voltage across any lv MOS, disabled, 95 C, 0 and 2 mA | <= 1.32 V | 1.269 V | ff_cold | met |
 
-The planted fault (the buffer outputs crossed at the predriver) is caught by the bit-error row at
-tt. `.ci/run` on a clean clone took 11 minutes 48 seconds of wall time on 8 cores and 74 minutes
-of CPU time (2026-12-20), so a 2-core machine needs over half an hour.
 
-![40 Gb/s eye across the junction at tt, 2 mA photocurrent, from the schematic](doc/plots/eye40_tt.png)
+`signoff run signoff/eam_core.toml` signs the drawn core off on its own: zero DRC errors, an LVS
+match, and the eye height of the extracted core driven by a bench source that stands for the
+predriver (0.674 V at ss_hot, the worst corner, and 0.784 V at tt). It ends in SIGNOFF PASS.
 
-The eye above is the schematic at tt, drawn by `make eye` on 2026-12-20.
+The planted faults are caught: the buffer outputs crossed at the predriver by the bit-error row at
+tt, and the neutralization capacitor landing on B1 by LVS.
+
+`.ci/run` on a clean clone: the time is recorded after the final run.
+
+![40 Gb/s eye across the junction at tt, 2 mA photocurrent](doc/plots/eye40_tt.png)
+
+![Layout of eam_core](doc/plots/eam_core_layout.png)
 
 ## Design notes
 
-- The B-level loop compares the pair-base common mode with 0.735 VBIAS2, a ratio of two rppd
-  that is VBIAS2 - 0.45 V at 1.7 V. An npn error pair with resistive loads on VBIAS2 drives an hv
-  nmos follower into the inbuf tail's mirror diode, which also takes a fixed 0.225 mA, so the
-  tail stays within about 2 to 8.5 mA. The loop can't hold B at the rail crossings (see the
-  design review, finding 14).
-- The header gate sequences enable and disable. It holds the inbuf tail line and the NB line
-  low until the header is on, so no pre-charge switches were needed; the eye settles within
-  12 ns of EN.
-- DAC2 sits under an npn cascode (Nx=2) for its small collector capacitance. DAC1 (1.5 mA at
-  most) keeps an hv nmos cascode, because an npn on OUT1 would see 1.7 V of VCE with the DAC off
-  at ff.
-- When disabled, the follower bases are parked about 0.75 V below VBIAS1 and microamp keepers
-  from the always-on master line hold the emitters, so every VCE stays below 1.5 V.
+- The B-level loop holds the pair-base common mode B at VBIAS2 - 0.475 V, half of IREF through an
+  rppd hanging from VBIAS2, so the target follows VBIAS2 with a slope of 1. A degenerated npn
+  error pair with an hv pmos mirror drives the inbuf tail through a follower (1.8 to 7.7 mA).
+  Past about 6 mA of tail, a 1/30 replica of the tail turns on a pmos that raises the header's
+  resistance, so the two actuators act in sequence. There is no current limiter in the loop.
+- While disabled, the error amplifier's output is held below its lowest operating point, and a
+  replica of the header gate's timing releases NB and the inbuf tail once the header conducts.
+  B therefore restarts above its final level and never falls more than 23 mV below it after EN.
+- When disabled, the follower bases are parked at VPARK, a copy of the B target one VBE up, and
+  microamp keepers from the always-on NK line hold every emitter node, so B stays near its
+  operating level. The follower sinks sit under hv cascodes.
+- VCI, the inbuf cascode base, is a diode over a node 0.2 V below VBIAS2, clamped a few tens of
+  millivolts below VBIAS1 at the low rail crossing. When disabled it is one microamp VBE above
+  VBIAS2.
+- DAC2 sits under an npn cascode (Nx=2) for its small collector capacitance. DAC1 (1.5 mA at most)
+  keeps an hv nmos cascode, because an npn there would see about 1.6 V of VCE at code 0 at ff_cold.
+- The whole IP's benches simulate Magic's netlist of the drawn core with its parallel fingers
+  merged into single devices (`layout/parallel.py`, made by `make extracted`), which gives the same
+  figures at about two thirds of the CPU time. The core's own configuration simulates Magic's
+  netlist as it is.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`, Python 3 with numpy,
-scipy, matplotlib and pytest, and `signoff`, the sign-off command installed on the project's
+The project needs ngspice 45, the IHP SG13G2 open PDK under `$PDK_ROOT/ihp-sg13g2` (its files state
+no release number), KLayout with its Python module, Magic and Netgen, Python 3 with numpy, scipy,
+matplotlib, pytest and gdstk, and `signoff`, the sign-off command installed on the project's
 machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list.
 
-Run the 40 Gb/s eye at the typical corner, printed and plotted to `doc/plots/eye40_tt.png`:
-
-    make eye
-
-Run the tests, then `signoff run` on each configuration in `signoff/`, then print the pending list:
+Run the tests, draw and extract the core, then `signoff run` on each configuration in `signoff/`,
+and print the pending list (this is what `.ci/run` calls):
 
     make check
 
-Other targets: `make tables` (sizing tables and their plots), `make sources` (the PRBS sources in
-`bench/lib/`), `make probes` (the list of device nodes that the stress benches save, made from the
-netlist).
+The benches get the kit's models and the cells only through `signoff`, so `ngspice -b` on a deck
+alone fails on the kit's device names. Run one bench at one corner with
+
+    make extracted
+    signoff sim signoff/soutx.toml BENCH --corner X
+
+where BENCH is a bench of `signoff/soutx.toml` and X one of its corners (add `--samples 0` to skip
+the mismatch samples, `--at vdd=2.375,vbias2=1.785` for one rail combination, `--schematic` for
+the core's schematic). It prints every figure and leaves the decks, logs and waveforms under
+`build/signoff/soutx.sim.BENCH/spec/`. The stress benches save the core's inner nets under their
+extracted names, so they need the drawn core.
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make eye` | the 40 Gb/s eye at tt, printed and plotted to `doc/plots/eye40_tt.png` |
+| `make layout` | draws eam_core into `build/gds/` and `doc/plots/eam_core_layout.png` |
+| `make crossings` | each block's shortest bench at the rail, process and passive crossings, outside CI, recorded in `doc/crossings.rst` |
+| `make powerup-staggered` | the rails ramped 1 us apart in each order, outside CI, recorded in `doc/powerup.rst` |
+| `make tables` | sizing tables and their plots |
+| `make sources`, `make probes` | the generated PRBS sources and the probe list of the stress benches |
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `ip/` | the subcircuits |
-| `bench/` | plain ngspice decks, one a bench; `bench/lib/` holds the EAM load, the sources and their generator, and the generated probe list |
-| `measure/` | eye, drift, settling, overshoot and device-stress measurements |
+| `layout/` | the gdstk script of the drawn core and the merge of its extracted fingers |
+| `bench/` | plain ngspice decks, one a bench; `bench/lib/` holds the EAM load, the sources and their generator, and the generated probe list; `bench/outside.toml` is the configuration of the runs outside CI |
+| `measure/` | eye, drift, settling, overshoot, device-stress and trim measurements, and the records of the runs outside CI |
 | `sizing/` | fT and gm/ID tables from ngspice sweeps (`sizing/tables/`, `doc/plots/`) |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the whole IP and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | design review table, design failures, the crossing and power-up records, plots |
