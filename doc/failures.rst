@@ -362,3 +362,13 @@ merges the parallel fingers of Magic's netlist into 60 devices with ``m`` (the e
 to the last digit, 65 s a run), and ``b_dip`` runs at the corners' own rails, with ``enable`` at a
 2 ps step.
 
+
+B target at the passive crossings
+---------------------------------
+The crossing runs put B at -86.9 mV against VBIAS2 - 0.45 V with high-ohmic passives and fast npns,
+and at +4.0 mV with low-ohmic passives and slow npns, outside the -50 to 0 mV window (``make
+crossings``, 2026-12-21). The target is VBIAS2 less half of IREF through an rppd, so its shift moves
+with the resistor corner, which the sign-off corners only ever move together with the transistors.
+Fix: open. A shift set by a ratio of resistors, for example a VBE over one rppd mirrored through
+another, would leave only the VBE's temperature slope, which must then be worked out against Q2's
+window at 0 and 95 C.
