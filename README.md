@@ -127,6 +127,14 @@ The project's own rows:
 match, and the eye height of the extracted core driven by a bench source that stands for the
 predriver (0.674 V at ss_hot, the worst corner, and 0.784 V at tt). It ends in SIGNOFF PASS.
 
+Outside CI, `make crossings` (2026-12-21, on the drawn core) ran each block's shortest bench at
+five crossings of process, rails, temperature and passives, recorded in `doc/crossings.rst`. Every
+eye held (0.600 V worst, ss at 0 C with VBIAS1 low and VBIAS2 high) with no bit error, and the
+loop kept 47 dB of gain and 74 degrees of phase margin or more. B left its window at the passive
+crossings (-86.9 mV with high-ohmic passives against fast npns), because the target's shift
+follows the resistor corner. That case and the mirror and trim misses there are listed in
+`signoff/pending`.
+
 The planted faults are caught: the buffer outputs crossed at the predriver by the bit-error row at
 tt, and the neutralization capacitor landing on B1 by LVS.
 
