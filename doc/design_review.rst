@@ -176,7 +176,8 @@ Review of the first cut
 The first transistor cut was reviewed by simulation (schematic, 2026-12-20): one bench at one
 corner at a time, with the rail crossings and a loop-break run added, and by reading its
 netlists. The circuit was then mended along the revised plan, whose own review and trial are
-in the two tables that follow.
+in the two tables that follow. The status column gives the final sign-off run (2026-12-21, the
+drawn core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +197,7 @@ in the two tables that follow.
      - While disabled the error amplifier's output is held at a replica level below the lowest operating point, and a replica of the header's timing releases NB and the tail once the header conducts, so B restarts above its final level.
      - ``vce_peak``; own row ``b_dip`` (lowest pair-base common mode after EN against its final
        value, at most 50 mV below)
-     - fixed: ``vce_peak`` 1.493 V worst (ff_cold, VBIAS2 = 1.615 V), ``b_dip`` 22.5 mV worst (ss_hot)
+     - fixed: ``vce_peak`` 1.493 V worst (ff_cold, VBIAS2 = 1.615 V), ``b_dip`` 11.3 mV worst (ss_hot), and 22.5 mV at ss_hot with VBIAS2 = 1.785 V in a run of both VBIAS2 extremes
    * - R2
      - The B-level loop had 5 to 16 dB of DC gain, was railed at every rail crossing, and a pmos
        limiter held the inbuf tail at 4.7 mA where about 10 mA was needed (B +233 mV at ss_hot

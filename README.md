@@ -80,7 +80,7 @@ schematic).
 
 ## Results
 
-The figures come from `signoff run signoff/soutx.toml` on 2026-12-20. Every bench simulates
+The figures come from `signoff run signoff/soutx.toml` on 2026-12-21, the final `.ci/run` on a clean clone. Every bench simulates
 the whole IP: inbuf, predrv and bias as schematics with estimated wire loads, and eam_core as its
 drawn layout, extracted with capacitance only. None comes from the model, which is not built yet.
 The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold (ss, rails -5 %,
@@ -89,7 +89,7 @@ The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | eye height, 40 Gb/s, 2 mA photocurrent | >= 0.6 V | 0.647 V (0.772 V at tt) | ss_hot | met |
-| eye height, 5 mismatch samples | >= 0.6 V | 0.716 V | tt, sample 3 | met |
+| eye height, 5 mismatch samples | >= 0.6 V | 0.726 V | tt, sample 5 | met |
 | eye width, 40 Gb/s | >= 0.6 UI | 0.921 UI | ss_hot | met |
 | junction drift over 31 identical bits | <= 20 mV | 3.98 mV | ff_cold | met |
 | peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.493 V | ff_cold, VBIAS2 = 1.615 V | met |
@@ -98,7 +98,7 @@ The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold
 | enable to a settled eye | <= 20 ns | 14.8 ns | ss_cold | met |
 | bit errors at tt / every corner | 0 | 0 | all | met |
 | ringing 1 to 3 ns after a kick | <= 5 mV | 0.0045 mV | ff_cold | met |
-| B-level loop overshoot | <= 20 % | 1.46 % | ff_cold | met |
+| B-level loop overshoot | <= 20 % | 1.45 % | ff_cold | met |
 | junction step after power-up | >= 0.6 V | 0.790 V | ss_cold | met |
 | model against transistors | <= 10 % | | | not built (pending) |
 | bandwidth (stretch) | >= 30 GHz | 18.1 GHz (27.0 GHz at tt, 19.7 at ss_cold, 67.8 at ff_cold) | ss_hot | missed, printed only |
@@ -112,7 +112,7 @@ The project's own rows:
 | bit errors at the four rail crossings | 0 | 0 | all | met |
 | B level against VBIAS2 - 0.45 V at the rail crossings | -50 to 0 mV | -44.7 mV | ff_cold, 2.625 V / 1.785 V | met |
 | B-level loop DC gain, phase and gain margin | >= 25 dB, 60 deg, 10 dB | 47.3 dB, 61.6 deg, 22.6 dB | ss_cold low crossing; ff_cold 2.625 V / 1.615 V | met |
-| lowest B after EN below its final level | <= 50 mV | 11.4 mV | ss_hot | met |
+| lowest B after EN below its final level | <= 50 mV | 11.3 mV | ss_hot | met |
 | ringing 20 to 30 ns after a common-mode step | <= 5 mV | 0.060 mV | ss_cold | met |
 | core tail, DAC1, DAC2 and sink currents | within 5 % | -13.0, -14.8, -16.9, -16.8 % | ss corners | missed (pending) |
 | capacitance DAC1 and DAC2 add to their outputs | <= 10 fF | 8.03 and 8.49 fF | ff_cold, ss_hot | met |
@@ -138,7 +138,9 @@ follows the resistor corner. That case and the mirror and trim misses there are 
 The planted faults are caught: the buffer outputs crossed at the predriver by the bit-error row at
 tt, and the neutralization capacitor landing on B1 by LVS.
 
-`.ci/run` on a clean clone: the time is recorded after the final run.
+`.ci/run` on a clean clone with an empty HOME (2026-12-21) passed 190 tests and ended both
+sign-offs as above in 14 minutes 44 seconds of wall time on 8 cores and 82 minutes of CPU time
+(81 min 20 s user, 30 s system). A 2-core machine needs about 45 minutes.
 
 ![40 Gb/s eye across the junction at tt, 2 mA photocurrent](doc/plots/eye40_tt.png)
 
@@ -164,8 +166,9 @@ tt, and the neutralization capacitor landing on B1 by LVS.
   keeps an hv nmos cascode, because an npn there would see about 1.6 V of VCE at code 0 at ff_cold.
 - The whole IP's benches simulate Magic's netlist of the drawn core with its parallel fingers
   merged into single devices (`layout/parallel.py`, made by `make extracted`), which gives the same
-  figures at about two thirds of the CPU time. The core's own configuration simulates Magic's
-  netlist as it is.
+  figures at a fraction of the CPU time. The kit scales a device's threshold and mobility mismatch
+  by its whole area with `m`, so the merged devices keep the mismatch of the fingers they stand
+  for, as another draw of it. The core's own configuration simulates Magic's netlist as it is.
 
 ## Use
 
