@@ -80,9 +80,9 @@ schematic).
 
 ## Results
 
-The figures come from `signoff run signoff/soutx.toml` on 2026-12-21, the final `.ci/run` on a clean clone. Every bench simulates
-the whole IP: inbuf, predrv and bias as schematics with estimated wire loads, and eam_core as its
-drawn layout, extracted with capacitance only. None comes from the model, which is not built yet.
+The figures come from `signoff run signoff/soutx.toml` on 2026-12-21, in the final `.ci/run` on a
+clean clone. Every bench simulates the whole IP: inbuf, predrv and bias as schematics with
+estimated wire loads, and eam_core as its drawn layout, extracted with capacitance only. None comes from the model, which is not built yet.
 The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold (ss, rails -5 %,
 0 C) and ff_cold (ff, rails +5 %, 0 C), and the worst corner is given.
 
@@ -104,7 +104,7 @@ The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold
 | bandwidth (stretch) | >= 30 GHz | 18.1 GHz (27.0 GHz at tt, 19.7 at ss_cold, 67.8 at ff_cold) | ss_hot | missed, printed only |
 | eye width at 50 Gb/s (stretch) | >= 0.5 UI | 0.875 UI | ss_hot | met |
 
-The project's own rows:
+The project's own rows (rail crossings given as VBIAS1 / VBIAS2):
 
 | row | bound | worst figure | where | status |
 |---|---|---|---|---|
@@ -121,7 +121,6 @@ The project's own rows:
 | voltage across any lv MOS in the stress sequence | <= 1.32 V | 1.334 V | ss_hot, VBIAS2 = 1.785 V | missed (pending) |
 | VCE of any npn13G2, disabled, 95 C, 0 and 2 mA | <= 1.5 V | 1.328 V | ff_cold | met |
 | voltage across any lv MOS, disabled, 95 C, 0 and 2 mA | <= 1.32 V | 1.269 V | ff_cold | met |
-
 
 `signoff run signoff/eam_core.toml` signs the drawn core off on its own: zero DRC errors, an LVS
 match, and the eye height of the extracted core driven by a bench source that stands for the
