@@ -359,8 +359,9 @@ minutes of CPU time on 8 cores (``signoff run signoff/soutx.toml``, 2026-12-20).
 88 s against 38 s on the schematic, because Magic's netlist has each of the 216 MOS fingers as a
 device of its own, and ``b_dip`` ran ``enable`` twice more at each corner. Fix: ``make extracted``
 merges the parallel fingers of Magic's netlist into 60 devices with ``m`` (the eye at tt is the same
-to the last digit, 65 s a run), and ``b_dip`` runs at the corners' own rails, with ``enable`` at a
-2 ps step.
+to the last digit), and ``b_dip`` runs at the corners' own rails, with ``enable`` at a 2 ps step.
+The whole ``.ci/run`` then took 14 to 16 minutes of wall time and 82 to 95 minutes of CPU time on
+8 cores (two clean-clone runs, 2026-12-21).
 
 
 B target at the passive crossings

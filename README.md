@@ -82,7 +82,8 @@ schematic).
 
 The figures come from `signoff run signoff/soutx.toml` on 2026-12-21, in the final `.ci/run` on a
 clean clone. Every bench simulates the whole IP: inbuf, predrv and bias as schematics with
-estimated wire loads, and eam_core as its drawn layout, extracted with capacitance only. None comes from the model, which is not built yet.
+estimated wire loads, and eam_core as its drawn layout, extracted with capacitance only. None
+comes from the model, which is not built yet.
 The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold (ss, rails -5 %,
 0 C) and ff_cold (ff, rails +5 %, 0 C), and the worst corner is given.
 
@@ -137,9 +138,13 @@ follows the resistor corner. That case and the mirror and trim misses there are 
 The planted faults are caught: the buffer outputs crossed at the predriver by the bit-error row at
 tt, and the neutralization capacitor landing on B1 by LVS.
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-21) passed 190 tests and ended both
-sign-offs as above in 14 minutes 44 seconds of wall time on 8 cores and 82 minutes of CPU time
-(81 min 20 s user, 30 s system). A 2-core machine needs about 45 minutes.
+`.ci/run` on a clean clone with an empty HOME (2026-12-21, the commit before this text) passed
+190 tests and ended both sign-offs as above in 15 minutes 53 seconds of wall time on 8 cores and
+95 minutes of CPU time (94 min 48 s user, 35 s system). An earlier clean-clone run of the same
+circuit took 14 minutes 44 seconds and 82 minutes of CPU time, with the same figures. A 2-core
+machine needs about 50 minutes. The eye rows at the sixteen rail crossings and the stress and
+enable runs on the drawn core take most of it, so the sign-off is over the hour of CPU time that
+we aim for.
 
 ![40 Gb/s eye across the junction at tt, 2 mA photocurrent](doc/plots/eye40_tt.png)
 
