@@ -5,8 +5,9 @@ xrtp inp vbias2 vss rppd w=10u l=1.65u
 xrtn inn vbias2 vss rppd w=10u l=1.65u
 
 * PAIR AND CASCODES
-* INP high pulls OUTN low; the cascodes hold the pair's VCE near 0.6 V. Nx=3 at 3 mA a side is
-* 1 mA a finger, above the 80 % fT point of the sizing tables (0.73 mA a finger)
+* INP high pulls OUTN low; the cascodes hold the pair's VCE near 0.6 V. Nx=3 at 2.9 mA a side
+* (the loop's tail at tt) is 1 mA a finger, above the 80 % fT point of the sizing tables
+* (0.73 mA a finger)
 xqa ca inp ea vss npn13G2 Nx=3
 xqb cb inn eb vss npn13G2 Nx=3
 xqca outn vci ca vss npn13G2 Nx=3
@@ -15,7 +16,7 @@ xrea ea tail vss rppd w=10u l=0.8u
 xreb eb tail vss rppd w=10u l=0.8u
 
 * TAIL
-* set by the B-level loop through NIT, about 5 mA at tt
+* set by the B-level loop through NIT, 1.8 to 7.7 mA over the rail crossings and 5.8 mA at tt
 xmt tail nit vss vss sg13_lv_nmos w=3u l=0.2u m=60 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 * keeper: below a microamp keeps the pair biased when disabled, because the npn's self-heating
 * network stalls the simulator at zero current; any more would pull the parked collectors down
