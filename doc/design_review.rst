@@ -39,7 +39,7 @@ First review
    * - 3
      - An hv nmos DAC switch for 4.5 mA adds 25 to 65 fF to each output.
      - high
-     - lv units switched at their gates under one cascode. DAC2 uses an npn cascode (Nx=4) for its
+     - lv units switched at their gates under one cascode. DAC2 uses an npn cascode (Nx=2) for its
        small collector capacitance; DAC1 (1.5 mA at most) keeps an hv nmos cascode, because an npn
        there would see 1.6 V of VCE with the DAC off at ff.
      - ``eye_height`` at every corner; own rows ``dac1_capacitance`` and ``dac2_capacitance``
@@ -68,7 +68,8 @@ First review
      - B referred to VBIAS2 by the loop; follower collector resistor; ``vce_peak`` at both VBIAS2
        extremes.
      - ``vce_peak`` row (both VBIAS2 extremes, every corner)
-     - covered; missed at ss_cold with VBIAS2 = 1.785 V (1.567 V), finding 14 (listed)
+     - covered; met (1.493 V worst, ff_cold, VBIAS2 = 1.615 V) since the loop repairs of the first
+       cut's review (R1, R2)
    * - 8
      - The disabled state as written either lets the followers conduct milliamps or floats B onto
        the lv sinks.
