@@ -8,10 +8,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from measure import source
 from measure.common import MeasureError
 
 TROUBLE = re.compile(r"(?i)ngspice|\berror\b|not measured|failed|timed out|can't|cannot")
 FIGURES = re.compile(r"^\w+ [^:]+: \w+=\S+(, \w+=\S+)*$")
+COLUMNS = ["command", "date", "source", "where", "case", "row", "value", "unit", "min", "max", "status"]  # of the CSV
 
 CROSSINGS_TEXT = """\
 Crossings
@@ -61,19 +63,31 @@ class Row:
     low: float
     high: float
     unit: str
+    bench: str = ""
+
+
+def load(config):
+    try:
+        return tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{config}: {error}") from None
 
 
 def rows_of(config):
-    try:
-        table = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{config}: {error}") from None
-    return {spec["name"]: Row(spec["name"], spec.get("min", -math.inf), spec.get("max", math.inf), spec.get("unit", ""))
-            for spec in table.get("spec", [])}
+    return {spec["name"]: Row(spec["name"], spec.get("min", -math.inf), spec.get("max", math.inf), spec.get("unit", ""),
+                              spec.get("figure", "").partition(".")[0])
+            for spec in load(config).get("spec", [])}
 
 
-def values_of(path, rows):
-    """[(row, where, value)] of a values.csv; a value that is not a number is nan."""
+def decks_of(config):
+    return {bench["name"]: bench.get("deck") for bench in load(config).get("bench", [])}
+
+
+def values_of(path, rows, netlists=None):
+    """[(row, where, value)] of a values.csv; a value that is not a number is nan.
+
+    netlists, when given, is filled with the netlist column of each (row name, where).
+    """
     try:
         with open(path, newline="") as handle:
             lines = list(csv.DictReader(handle))
@@ -90,7 +104,33 @@ def values_of(path, rows):
         except (TypeError, ValueError):
             value = math.nan
         found.append((rows[line["row"]], line["where"], value))
+        if netlists is not None:
+            netlists[line["row"], line["where"]] = line.get("netlist")
     return found
+
+
+def sources_of(values, netlists, spec, decks):
+    """{(row name, where): source} from the run folder of each value."""
+    sources = {}
+    for row, where, _ in values:
+        folder = source.folder_of(spec, row.bench, where)
+        sources[row.name, where] = source.describe(netlists[row.name, where], folder, decks.get(row.bench))
+    return sources
+
+
+def write_table(path, kind, values, sources, command, date):
+    """The record as CSV, one line a value, for the datasheet."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(COLUMNS)
+        for row, where, value in values:
+            case = case_name(where) if kind == "powerup" else where
+            table.writerow([command, date, sources[row.name, where], where, case, row.name,
+                            repr(value) if math.isfinite(value) else "", row.unit,
+                            f"{row.low:g}" if math.isfinite(row.low) else "",
+                            f"{row.high:g}" if math.isfinite(row.high) else "", status(row, value)])
 
 
 def status(row, value):
@@ -221,21 +261,30 @@ def main(argv=None):
     parser.add_argument("--log", required=True, help="what signoff sim printed")
     parser.add_argument("--command", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--table", help="CSV of the figures (default: records/KIND.csv beside the document)")
+    parser.add_argument("--date", help="date of the run, YYYY-MM-DD (default: today, UTC)")
     arguments = parser.parse_args(argv)
+    table = arguments.table or Path(arguments.out).parent / "records" / f"{arguments.kind}.csv"
     try:
-        values = values_of(arguments.values, rows_of(arguments.config))
+        netlists = {}
+        values = values_of(arguments.values, rows_of(arguments.config), netlists)
+        sources = sources_of(values, netlists, Path(arguments.values).parent, decks_of(arguments.config))
         try:
             printed = Path(arguments.log).read_text().splitlines()
         except OSError as error:
             raise MeasureError(f"{arguments.log}: {error.strerror}") from None
         messages = [line.strip() for line in printed
                     if TROUBLE.search(line) and not line.startswith("row ") and not FIGURES.match(line.strip())]
-        date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-        Path(arguments.out).write_text(document(arguments.kind, values, messages, arguments.command, date))
-    except MeasureError as error:
+        date = arguments.date or datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+        if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", date):
+            raise MeasureError(f"date {date!r} is not YYYY-MM-DD")
+        text = document(arguments.kind, values, messages, arguments.command, date)
+        Path(arguments.out).write_text(text)
+        write_table(table, arguments.kind, values, sources, arguments.command, date)
+    except (MeasureError, OSError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1
-    print(f"record: {len(values)} values to {arguments.out}")
+    print(f"record: {len(values)} values to {arguments.out} and {table}")
     return 0
 
 
