@@ -40,5 +40,11 @@ end
 echo "bw_ghz = $&bw_ghz"
 echo "peaking_db = $&peaking_db"
 echo "ripple_db = $&ripple_db"
+
+* RESPONSE FOR THE DATASHEET
+* The frequency scale is made real first, because the raw reader takes no complex data.
+let frequency_hz = real(frequency)
+setscale frequency_hz
+write ac.raw gain
 .endc
 .end
