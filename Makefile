@@ -6,7 +6,7 @@ CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,r
 CROSSING_BENCHES := blevel lstb bloop idle eye40 stab trim
 POWERUP_CASES := --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
 
-.PHONY: all eye tables sources probes layout extracted test check clean crossings powerup-staggered
+.PHONY: all eye tables sources probes layout extracted test check clean crossings powerup-staggered datasheet
 
 all: check
 
@@ -61,6 +61,10 @@ powerup-staggered: extracted
 		> build/powerup/sim.log 2>&1; status=$$?; cat build/powerup/sim.log; \
 		$(PYTHON) -m measure.record powerup --config $(OUTSIDE) --values build/powerup/run/spec/values.csv \
 		--log build/powerup/sim.log --command "make powerup-staggered" --out doc/powerup.rst && exit $$status
+
+# doc/datasheet.rst and its plots from the last sign-off reports and the records in doc/
+datasheet:
+	$(PYTHON) -m measure.datasheet --out doc
 
 clean:
 	rm -rf build
