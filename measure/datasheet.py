@@ -7,6 +7,7 @@ import re
 import shlex
 import shutil
 import sys
+import tempfile
 import textwrap
 import tomllib
 from dataclasses import dataclass, field
@@ -812,9 +813,7 @@ def existing_plot(plots, name, out_dir):
         raise MeasureError(f"{path}: {error.strerror}") from None
     if not data.startswith(PNG):
         raise MeasureError(f"{path}: not a PNG file")
-    target = out_dir / name
-    if target.resolve() != path.resolve():
-        shutil.copyfile(path, target)
+    (out_dir / name).write_bytes(data)
     return name
 
 
@@ -985,9 +984,19 @@ def generate(options):
         records[name] = read_csv(Path(options.records) / f"{name}.csv", record.COLUMNS)
     readme = readme_sections(options.readme)
 
-    out_dir = Path(options.out)
-    plot_dir = out_dir / "plots"
-    plot_dir.mkdir(parents=True, exist_ok=True)
+    # Plots are staged and moved in only once the whole document is made, so that a failure
+    # leaves no new plot beside an old datasheet.
+    with tempfile.TemporaryDirectory() as staging:
+        text = document(options, main, others, reports, pending, records, readme, Path(staging))
+        out_dir = Path(options.out)
+        (out_dir / "plots").mkdir(parents=True, exist_ok=True)
+        for plot in sorted(Path(staging).iterdir()):
+            shutil.copyfile(plot, out_dir / "plots" / plot.name)
+    (out_dir / "datasheet.rst").write_text(text)
+    return out_dir / "datasheet.rst"
+
+
+def document(options, main, others, reports, pending, records, readme, plot_dir):
     runs = Runs()
     text = overview(readme)
     text += conditions(main)
@@ -1003,9 +1012,7 @@ def generate(options):
     text += model_section(main)
     text += model_records(records, options.plots, plot_dir, runs)
     text += limits_section(pending, reports, records, runs)
-    document = wrap("\n".join(text).rstrip() + "\n")
-    (out_dir / "datasheet.rst").write_text(document)
-    return out_dir / "datasheet.rst"
+    return wrap("\n".join(text).rstrip() + "\n")
 
 
 def main(argv=None):

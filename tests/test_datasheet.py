@@ -216,4 +216,4 @@ def test_missing_or_garbled_input_fails(run, case, tmp_path, damage, message):
     assert result.code == 1
     assert result.stderr.startswith("datasheet: ")
     assert message in result.stderr
-    assert not (tmp_path / "out" / "datasheet.rst").exists()
+    assert not (tmp_path / "out").exists()
