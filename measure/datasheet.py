@@ -607,6 +607,10 @@ def worst_of(values):
     for row, where, value in values:
         if not math.isfinite(value):
             margin = -math.inf
+        elif math.isinf(row.low):
+            margin = -value
+        elif math.isinf(row.high):
+            margin = value
         else:
             margin = min(value - row.low, row.high - value)
         if row.name not in worst or margin < worst[row.name][0]:
