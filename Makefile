@@ -6,7 +6,7 @@ CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,r
 CROSSING_BENCHES := blevel lstb bloop idle eye40 stab trim
 POWERUP_CASES := --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
 
-.PHONY: all eye tables sources probes layout extracted test check clean crossings powerup-staggered datasheet
+.PHONY: all eye tables sources probes layout extracted model test check clean crossings powerup-staggered datasheet
 
 all: check
 
@@ -38,10 +38,17 @@ extracted: layout
 	signoff extract signoff/eam_core.toml eam_core
 	$(PYTHON) layout/parallel.py build/extracted/eam_core.spice build/extracted/eam_core_merged.spice
 
+# the behavioural model, which the model bench loads through spice.osdi
+model: build/model/soutx.osdi
+
+build/model/soutx.osdi: model/soutx.va
+	@mkdir -p build/model
+	openvaf model/soutx.va -o $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test extracted
+check: test extracted model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -293,39 +293,52 @@ def model_card(parameters):
 
 # MAIN
 
-def eye_height(folder, name, text):
+def eye_height(folder, name, text, raw="eye40.raw", rate="40e9", pattern="prbs7"):
     run(folder, name, text)
-    args = eye.parse([str(folder / "eye40.raw"), "--rate", "40e9", "--pattern", "prbs7"])
+    args = eye.parse([str(folder / raw), "--rate", rate, "--pattern", pattern])
     _, _, _, result = eye.measure(args)
     return result
 
 
-def main():
+def environment():
+    """Run folder, header, netlist, corner, VDD12 and the two bias rails from the sign-off."""
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        high = float(os.environ["SIGNOFF_VDD12"])
-        rails = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VBIAS2"])
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD12"]),
+                (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VBIAS2"])))
     except (KeyError, ValueError) as error:
-        print(f"model: the sign-off environment is incomplete ({error})", file=sys.stderr)
-        return 1
+        raise MeasureError(f"the sign-off environment is incomplete ({error})") from None
+
+
+def characterise(folder, header, netlist, root, high, rails):
+    """Block benches of one corner, fitted; returns the parameters, the fits and the model card."""
+    text = run(folder, "operating", operating_deck(header, netlist, root, high))
+    names = [f"{level}_{name}" for level in ("one", "zero")
+             for name in ("out1", "out2", "iref", "supply1", "supply2", "supply12")]
+    operating = values(text, names, "operating point")
+    out1 = (operating["one_out1"] + operating["zero_out1"]) / 2
+    out2 = (operating["one_out2"] + operating["zero_out2"]) / 2
+    text = run(folder, "signal", signal_deck(header, netlist, root, high, out1, out2))
+    names = [f"dac{dac}_{code}" for dac in (1, 2) for code in DAC_CODES]
+    signal = values(text, names + ["rail1", "rail2", "rail12", "held1", "held2", "out1_held", "out2_held"],
+                    "signal path")
+    parameters, residuals = fit(folder, operating, signal, rails)
+    card = folder / "model_params.spice"
+    card.write_text(model_card(parameters))
+    return parameters, residuals, card
+
+
+def print_parameters(parameters):
+    for name, value in parameters.items():
+        unit, scale = PRINTED[PARAMETERS[name][0]]
+        print(f"{name}{unit} = {value * scale:.6g}")
+
+
+def main():
     root = Path.cwd()
     try:
-        text = run(folder, "operating", operating_deck(header, netlist, root, high))
-        names = [f"{level}_{name}" for level in ("one", "zero")
-                 for name in ("out1", "out2", "iref", "supply1", "supply2", "supply12")]
-        operating = values(text, names, "operating point")
-        out1 = (operating["one_out1"] + operating["zero_out1"]) / 2
-        out2 = (operating["one_out2"] + operating["zero_out2"]) / 2
-        text = run(folder, "signal", signal_deck(header, netlist, root, high, out1, out2))
-        names = [f"dac{dac}_{code}" for dac in (1, 2) for code in DAC_CODES]
-        signal = values(text, names + ["rail1", "rail2", "rail12", "held1", "held2", "out1_held", "out2_held"],
-                        "signal path")
-        parameters, residuals = fit(folder, operating, signal, rails)
-
-        card = folder / "model_params.spice"
-        card.write_text(model_card(parameters))
+        folder, header, netlist, corner, high, rails = environment()
+        parameters, residuals, card = characterise(folder, header, netlist, root, high, rails)
         behavioural = eye_height(folder, "eye_model", eye_deck(root, header, netlist, True, card))
         transistors = eye_height(folder, "eye_transistors", eye_deck(root, header, netlist, False))
     except (MeasureError, OSError) as error:
@@ -341,9 +354,7 @@ def main():
               "model_width_ui": behavioural.width, "transistor_width_ui": transistors.width,
               "eye_err_pct": error_pct}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
-    for name, value in parameters.items():
-        unit, scale = PRINTED[PARAMETERS[name][0]]
-        print(f"{name}{unit} = {value * scale:.6g}")
+    print_parameters(parameters)
     print(f"model_height_v = {behavioural.height:.6g}")
     print(f"transistor_height_v = {transistors.height:.6g}")
     print(f"eye_err_pct = {error_pct:.4g}")
