@@ -6,7 +6,7 @@ CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,r
 CROSSING_BENCHES := blevel lstb bloop idle eye40 stab trim
 POWERUP_CASES := --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
 
-.PHONY: all eye tables sources probes layout extracted model test check clean crossings powerup-staggered datasheet
+.PHONY: all eye tables sources probes layout extracted model rebuilt test check clean crossings powerup-staggered datasheet
 
 all: check
 
@@ -45,11 +45,18 @@ build/model/soutx.osdi: model/soutx.va
 	@mkdir -p build/model
 	openvaf model/soutx.va -o $@
 
+# the committed generated files, made again into build/rebuilt, which the sign-off compares
+rebuilt:
+	$(PYTHON) -m measure.devices probes --drawn eam_core --out build/rebuilt/probes.spice
+	$(PYTHON) -m sizing.tables --build build/rebuilt/sizing_run --tables build/rebuilt/sizing --plots build/rebuilt/plots
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test extracted model
+check: test extracted model rebuilt
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== datasheet from the reports"
+	$(PYTHON) -m measure.datasheet --out build/datasheet
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

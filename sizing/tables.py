@@ -62,9 +62,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Sizing tables of npn13G2 fT and NMOS gm/ID on the typical models.")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "sizing",
                         help="run folder for the ngspice decks and vectors")
+    parser.add_argument("--tables", type=Path, default=ROOT / "sizing" / "tables", help="folder of the CSV tables")
+    parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "plots", help="folder of the plots")
     options = parser.parse_args(arguments)
-    tables = ROOT / "sizing" / "tables"
-    plots = ROOT / "doc" / "plots"
+    tables, plots = options.tables, options.plots
 
     # SWEEPS
     try:
