@@ -373,3 +373,21 @@ with the resistor corner, which the sign-off corners only ever move together wit
 Fix: open. A shift set by a ratio of resistors, for example a VBE over one rppd mirrored through
 another, would leave only the VBE's temperature slope, which must then be worked out against Q2's
 window at 0 and 95 C.
+
+Model transfer fitted with the wrong sign
+-----------------------------------------
+The first model bench fitted the difference of the held output currents as if it were the
+difference of the sinks, and the fit stopped because the current fell as the input rose. A held
+output's current is its load's current less what the IP sinks there. Fix: the transfer is fitted
+on the held currents, whose difference rises with the input, and the sinks at code 0 are worked
+out from the held currents at balance.
+
+Pole pair caught in a local minimum
+-----------------------------------
+With the frequency in hertz and the delay in seconds as fit variables, the bounded least-squares
+fit of the signal path's transfer stopped at a 6.7 GHz pole and a 84 ps delay, and the model's
+eye came out at 0.117 V against 0.772 V for the transistors (85 % off, ``signoff sim
+signoff/soutx.toml model --corner tt``, 2026-12-21). Fix: the fit runs on the gain, frequency and
+delay normalised to the response's 3 dB point, with the delay bounded below two periods there and
+18 starting points. It then found 57.1 GHz, Q = 0.72 and 2.4 ps, and the model's eye came within
+4.1 % of the transistors'.
