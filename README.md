@@ -12,7 +12,9 @@ Technology, 2019), sections III-C and IV.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The output stage `eam_core`
 is drawn (`layout/eam_core.py`), passes DRC and LVS, and every bench of the whole IP simulates its
-extracted netlist. The Verilog-A model and the datasheet are not built yet (see `signoff/pending`).
+extracted netlist. A Verilog-A model of the whole macro, fitted from block benches at each corner,
+runs the long patterns (`doc/model.rst`), and `doc/datasheet.rst` is generated from the sign-off's
+reports and the records of the runs outside CI.
 
 ## Block diagram
 
@@ -204,21 +206,25 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make eye` | the 40 Gb/s eye at tt, printed and plotted to `doc/plots/eye40_tt.png` |
+| `make model` | compiles `model/soutx.va` with OpenVAF into `build/model/soutx.osdi` |
+| `make datasheet` | writes `doc/datasheet.rst` and its plots from the reports of the last `make check` (it fails if a report, record or plot is missing) |
 | `make layout` | draws eam_core into `build/gds/` and `doc/plots/eam_core_layout.png` |
 | `make crossings` | each block's shortest bench at the rail, process and passive crossings, outside CI, recorded in `doc/crossings.rst` |
 | `make powerup-staggered` | the rails ramped 1 us apart in each order, outside CI, recorded in `doc/powerup.rst` |
 | `make tables` | sizing tables and their plots |
 | `make sources`, `make probes` | the generated PRBS sources and the probe list of the stress benches |
+| `make rebuilt` | makes the committed generated files again into `build/rebuilt/`, where the sign-off compares them |
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `ip/` | the subcircuits |
+| `model/` | the Verilog-A model and the subcircuit that wraps it with the ports of `soutx` |
 | `layout/` | the gdstk script of the drawn core and the merge of its extracted fingers |
 | `bench/` | plain ngspice decks, one a bench; `bench/lib/` holds the EAM load, the sources and their generator, and the generated probe list; `bench/outside.toml` is the configuration of the runs outside CI |
-| `measure/` | eye, drift, settling, overshoot, device-stress and trim measurements, and the records of the runs outside CI |
+| `measure/` | eye, drift, settling, overshoot, device-stress and trim measurements, the model bench and its fits, the records of the runs outside CI, and the datasheet generator |
 | `sizing/` | fT and gm/ID tables from ngspice sweeps (`sizing/tables/`, `doc/plots/`) |
 | `signoff/` | the configurations of the whole IP and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, the crossing and power-up records, plots |
+| `doc/` | the generated datasheet, model notes, design review table, design failures, the records of the runs outside CI (`doc/records/` as CSV), plots |
