@@ -20,15 +20,16 @@ def measure(args):
     ui, time, values, _ = common.waveform(args)
 
     indices = common.usable_bits(time, args.t0, ui, first=args.discard)
-    if indices.size < patterns.PRBS7_PERIOD:
+    needed = patterns.EYE_BITS[args.pattern]
+    if indices.size < needed:
         raise MeasureError(f"{indices.size} bits left after the first {args.discard}, "
-                           f"at least {patterns.PRBS7_PERIOD} are needed")
+                           f"at least {needed} are needed")
     levels = patterns.pattern(args.pattern, indices[-1] + 1)
     eye = common.measure_eye(time, values, levels, indices, args.t0, ui)
     return time, values, indices, eye
 
 
-def plot(path, time, values, indices, eye, args):
+def plot(path, time, values, indices, eye, args, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -60,7 +61,7 @@ def plot(path, time, values, indices, eye, args):
 
     axes.set_xlabel("Time (UI)")
     axes.set_ylabel(f"{args.vector} (V)")
-    axes.set_title(f"Eye at {args.rate / 1e9:g} Gb/s, {args.pattern}", fontsize=10)
+    axes.set_title(title or f"Eye at {args.rate / 1e9:g} Gb/s, {args.pattern}", fontsize=10)
     axes.grid(True, lw=0.3, alpha=0.5)
     figure.tight_layout()
     try:

@@ -1,6 +1,7 @@
 import numpy as np
 
 PRBS7_PERIOD = 127
+PRBS15_PERIOD = 32767
 RUN = 31
 
 
@@ -13,6 +14,17 @@ def prbs7(count=PRBS7_PERIOD):
         bits.append(register[6])
         register = [new] + register[:6]
     return np.array(bits, dtype=int)
+
+
+def prbs15(count=PRBS15_PERIOD):
+    """PRBS15 from x^15 + x^14 + 1, register seeded with all ones."""
+    register = (1 << 15) - 1
+    bits = np.empty(count, dtype=int)
+    for index in range(count):
+        bits[index] = (register >> 14) & 1
+        new = ((register >> 14) ^ (register >> 13)) & 1
+        register = ((register << 1) | new) & 0x7FFF
+    return bits
 
 
 def runs():
@@ -32,7 +44,9 @@ def repeat(bits, count):
 
 
 PATTERNS = {"prbs7": lambda count: repeat(prbs7(), count),
+            "prbs15": lambda count: repeat(prbs15(), count),
             "runs": lambda count: repeat(runs(), count)}
+EYE_BITS = {"prbs7": PRBS7_PERIOD, "prbs15": PRBS15_PERIOD, "runs": PRBS7_PERIOD}  # fewest bits an eye folds
 
 
 def pattern(name, count):

@@ -166,3 +166,27 @@ def test_command_line(tmp_path, nrz, write_raw, run_process):
     assert result.code == 0, result.stderr
     assert result.figures["height_v"] == pytest.approx(0.6, abs=1e-6)
     assert sum(" = " in line for line in result.stdout.splitlines()) == 3
+
+
+# PRBS15
+
+def test_prbs15_needs_a_whole_period(tmp_path, nrz, write_raw, run):
+    time, values = nrz(patterns.pattern("prbs15", 2000), delay=2.0 * UI, points=4)
+    result = run("eye", write_raw(tmp_path / "eye.raw", {"time": time, "vj": values}),
+                 "--rate", RATE, "--pattern", "prbs15")
+    assert result.failed, result
+    assert "at least 32767 are needed" in result.stderr
+
+
+def test_prbs15_eye_over_a_period(tmp_path, nrz, write_raw, run):
+    bits = patterns.pattern("prbs15", patterns.PRBS15_PERIOD + 160)
+    time, values = nrz(bits, delay=2.6 * UI, isi=0.1, points=2)
+    result = run("eye", write_raw(tmp_path / "eye.raw", {"time": time, "vj": values}),
+                 "--rate", RATE, "--pattern", "prbs15")
+    assert result.code == 0, result.stderr
+    assert result.figures["height_v"] == pytest.approx(0.6, abs=1e-6)
+    assert result.figures["errors"] == 0
+
+    # the same waveform read as PRBS7 does not fit
+    wrong = run("eye", tmp_path / "eye.raw", "--rate", RATE, "--pattern", "prbs7")
+    assert wrong.failed or wrong.figures["errors"] > 0
