@@ -122,6 +122,49 @@ def test_a_few_bits_by_hand():
     assert positive_50g[1:3] == pytest.approx([0.1, -0.1])
 
 
+# LARGE SOURCES, WRITTEN AT RUN TIME
+
+def read_behavioural(path):
+    """{source name: (times in s, volts)} of every B source with pwl(time, ...) in a generated file."""
+    text = path.read_text().replace("\n+", " ")
+    sources = {}
+    for match in re.finditer(r"^(\w+) \w+ vcm v = pwl\(time,([^)]*)\)", text, re.M):
+        numbers = [value(word.strip()) for word in match.group(2).split(",")]
+        sources[match.group(1)] = (np.array(numbers[0::2]), np.array(numbers[1::2]))
+    return sources
+
+
+@pytest.mark.parametrize("name, unit_ps, edge_ps", [("prbs15_40g", 25, 10), ("prbs15_50g", 20, 8)])
+def test_prbs15_sources_in_their_own_folder(tmp_path, name, unit_ps, edge_ps):
+    module = generator()
+    module.main(["--out", str(tmp_path), name])
+    assert [path.name for path in tmp_path.iterdir()] == [f"src_{name}.spice"]
+    assert not (LIBRARY / f"src_{name}.spice").exists()
+
+    sources = read_behavioural(tmp_path / f"src_{name}.spice")
+    assert sorted(sources) == ["bemfn", "bemfp"]
+    times, positive = sources["bemfp"]
+    assert np.array_equal(times, sources["bemfn"][0])
+    assert np.array_equal(sources["bemfn"][1], -positive)
+    assert np.all(np.diff(times) > 0)
+
+    bits = patterns.pattern("prbs15", patterns.PRBS15_PERIOD + 160)
+    centres = (np.arange(bits.size) + 0.5) * unit_ps * 1e-12
+    assert np.array_equal(np.interp(centres, times, positive) > 0, bits.astype(bool))
+    assert np.allclose(np.abs(np.interp(centres, times, positive)), 0.1)
+
+    # pwl() extends its last segment, so the last level must be held by a point at the end
+    assert times[-1] == pytest.approx(bits.size * unit_ps * 1e-12)
+    assert positive[-1] == positive[-2]
+    assert times[2] - times[1] == pytest.approx(edge_ps * 1e-12)
+
+
+def test_unknown_source_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        generator().main(["--out", str(tmp_path), "prbs31_40g"])
+    assert not list(tmp_path.iterdir())
+
+
 # ON NGSPICE
 
 def test_source_levels_at_matched_pins(tmp_path):
@@ -146,6 +189,30 @@ write check.raw v(inp) v(inn)
     assert np.allclose(inp, np.where(bits, 1.75, 1.65), atol=1e-4)
     assert np.allclose(inn, np.where(bits, 1.65, 1.75), atol=1e-4)
     assert np.ptp(inp - inn) == pytest.approx(0.2, abs=1e-4)
+
+
+def test_prbs15_source_on_ngspice(tmp_path):
+    generator().main(["--out", str(tmp_path), "prbs15_40g"])
+    plot = run_ngspice(tmp_path, f"""prbs15 source into matched pins
+.include {tmp_path / 'src_prbs15_40g.spice'}
+vcm vcm 0 1.7
+rtp inp vcm 50
+rtn inn vcm 50
+xsrc inp inn vcm src_prbs15_40g
+.control
+set num_threads=1
+tran 1p 5n 0 1p
+set filetype=ascii
+write check.raw v(inp) v(inn)
+.endc
+.end
+""")
+    bits = patterns.prbs15(200)
+    centres = (np.arange(bits.size) + 0.5) * 25e-12
+    inp = np.interp(centres, plot["time"], plot["v(inp)"])
+    inn = np.interp(centres, plot["time"], plot["v(inn)"])
+    assert np.allclose(inp, np.where(bits, 1.75, 1.65), atol=1e-4)
+    assert np.allclose(inn, np.where(bits, 1.65, 1.75), atol=1e-4)
 
 
 def test_eam_load_photocurrent_and_nodes(tmp_path):
@@ -194,3 +261,28 @@ write check.raw v(xload.kc) v(xload.ka) i(vout2)
     junction = plot["v(xload.kc)"][0] - plot["v(xload.ka)"][0]
     assert into_anode > 1e-3
     assert junction == pytest.approx(-1.0 + 40 * into_anode, abs=1e-6)
+
+
+def test_eam_load_bondwire_parameter(tmp_path):
+    (tmp_path / "bondwires.sp").write_text(f"""bondwires
+.include {LIBRARY / 'eam_load.spice'}
+va a 0 2.0
+vb b 0 1.4
+vc c 0 2.0
+vd d 0 1.4
+vctl ctl 0 0
+xnominal a b ctl eam_load
+xshort c d ctl eam_load lbond=150p
+.control
+set num_threads=1
+op
+print @l.xnominal.lbond1[inductance] @l.xnominal.lbond2[inductance]
+print @l.xshort.lbond1[inductance] @l.xshort.lbond2[inductance]
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "bondwires.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = dict(re.findall(r"@l\.(\w+\.lbond\d)\[inductance\] = (\S+)", result.stdout))
+    assert {name: float(text) for name, text in found.items()} == {
+        "xnominal.lbond1": 200e-12, "xnominal.lbond2": 200e-12, "xshort.lbond1": 150e-12, "xshort.lbond2": 150e-12}

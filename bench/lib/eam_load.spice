@@ -1,4 +1,4 @@
-.subckt eam_load out1 out2 ctl
+.subckt eam_load out1 out2 ctl lbond=200p
 
 * PAD AND ESD
 cpad1 out1 0 30f
@@ -7,8 +7,8 @@ cpad2 out2 0 30f
 cesd2 out2 0 20f
 
 * BONDWIRES
-lbond1 out1 wc 200p
-lbond2 out2 wa 200p
+lbond1 out1 wc {lbond}
+lbond2 out2 wa {lbond}
 
 * SERIES RESISTANCE
 * The 40 Ohm of the device is split into 20 Ohm per lead so that the load stays symmetric.
