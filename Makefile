@@ -5,8 +5,10 @@ OUTSIDE := bench/outside.toml
 CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,res_wcs_hbt_bcs
 CROSSING_BENCHES := blevel lstb bloop idle eye40 stab trim
 POWERUP_CASES := --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+SIGNOFF_VALUES := build/signoff/soutx/spec/values.csv
 
-.PHONY: all eye tables sources probes layout extracted model test check clean crossings powerup-staggered datasheet
+.PHONY: all eye tables sources probes layout extracted model test check clean crossings powerup-staggered prbs15 bondwire datasheet
 
 all: check
 
@@ -54,7 +56,7 @@ check: test extracted model
 	@cat signoff/pending
 
 # Outside CI: each block's shortest bench at the crossings, recorded in doc/crossings.rst
-crossings: extracted
+crossings: extracted model
 	@mkdir -p build/crossings
 	signoff sim $(OUTSIDE) $(CROSSING_BENCHES) -j 2 --corner $(CROSSING_CASES) --out build/crossings/run \
 		> build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
@@ -62,12 +64,30 @@ crossings: extracted
 		--log build/crossings/sim.log --command "make crossings" --out doc/crossings.rst && exit $$status
 
 # Outside CI: rails staggered in either order, EN low or tied high, recorded in doc/powerup.rst
-powerup-staggered: extracted
+powerup-staggered: extracted model
 	@mkdir -p build/powerup
 	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner tt,ss_cold,ff_cold $(POWERUP_CASES) --out build/powerup/run \
 		> build/powerup/sim.log 2>&1; status=$$?; cat build/powerup/sim.log; \
 		$(PYTHON) -m measure.record powerup --config $(OUTSIDE) --values build/powerup/run/spec/values.csv \
 		--log build/powerup/sim.log --command "make powerup-staggered" --out doc/powerup.rst && exit $$status
+
+# Outside CI: the model fitted at each corner, then a PRBS15 period at 40 and 50 Gb/s, recorded in doc/prbs15.rst
+prbs15: extracted model
+	@mkdir -p build/prbs15
+	signoff sim $(OUTSIDE) prbs15 -j 2 --corner $(MODEL_CORNERS) --out build/prbs15/run \
+		> build/prbs15/sim.log 2>&1; status=$$?; cat build/prbs15/sim.log; \
+		$(PYTHON) -m measure.model_record prbs15 --run build/prbs15/run --log build/prbs15/sim.log \
+		--corners $(MODEL_CORNERS) --command "make prbs15" --out doc/prbs15.rst && exit $$status
+
+# Outside CI: bondwires of 100 to 300 pH on the model at tt and at the worst eye corner of the last
+# sign-off report (every corner without one), recorded in doc/bondwire.rst
+bondwire: extracted model
+	@mkdir -p build/bondwire
+	corners=$$($(PYTHON) -m measure.model_record corners --report $(SIGNOFF_VALUES)) || exit 1; \
+		signoff sim $(OUTSIDE) bondwire -j 2 --corner $$corners --out build/bondwire/run \
+		> build/bondwire/sim.log 2>&1; status=$$?; cat build/bondwire/sim.log; \
+		$(PYTHON) -m measure.model_record bondwire --run build/bondwire/run --log build/bondwire/sim.log \
+		--corners $$corners --report $(SIGNOFF_VALUES) --command "make bondwire" --out doc/bondwire.rst && exit $$status
 
 # doc/datasheet.rst and its plots from the last sign-off reports and the records in doc/
 datasheet:

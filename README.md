@@ -207,6 +207,8 @@ Other targets:
 | `make layout` | draws eam_core into `build/gds/` and `doc/plots/eam_core_layout.png` |
 | `make crossings` | each block's shortest bench at the rail, process and passive crossings, outside CI, recorded in `doc/crossings.rst` |
 | `make powerup-staggered` | the rails ramped 1 us apart in each order, outside CI, recorded in `doc/powerup.rst` |
+| `make prbs15` | the model, fitted at each corner, on a PRBS15 period at 40 and 50 Gb/s, outside CI, recorded in `doc/prbs15.rst` |
+| `make bondwire` | the model's 40 Gb/s PRBS15 eye with bondwires of 100 to 300 pH, at tt and the worst eye corner of the last sign-off report (every corner without one), outside CI, recorded in `doc/bondwire.rst` |
 | `make tables` | sizing tables and their plots |
 | `make sources`, `make probes` | the generated PRBS sources and the probe list of the stress benches |
 
