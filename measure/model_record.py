@@ -305,10 +305,10 @@ def sweep_plot(path, corners, title):
     bottom.set_ylabel("Eye width (UI)")
     bottom.set_xlabel("Bondwire (pH)")
     top.set_title(title, fontsize=10)
-    top.legend(fontsize=8)
     for axes in (top, bottom):
         axes.grid(True, lw=0.3, alpha=0.5)
-    figure.tight_layout()
+    figure.legend(*top.get_legend_handles_labels(), loc="lower center", ncol=4, fontsize=8, frameon=False)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     try:
         figure.savefig(path, dpi=100)
     except OSError as error:
