@@ -135,6 +135,15 @@ crossings (-86.9 mV with high-ohmic passives against fast npns), because the tar
 follows the resistor corner. That case and the mirror and trim misses there are listed in
 `signoff/pending`.
 
+`make prbs15` and `make bondwire` (2026-12-21, outside CI) ran the Verilog-A model on one whole
+PRBS15 period, with its parameters fitted at each corner from the schematic of inbuf, predrv and
+bias and the extracted eam_core. These figures come from the model, not from the transistors. The
+lowest eye was 0.675 V high at 40 Gb/s and 0.587 V at 50 Gb/s, both at ss_hot, and no eye had a
+bit error (note "PRBS15 eyes of the model"). With bondwires from 100 to 300 pH at 40 Gb/s, the
+height stayed between 0.661 V (ss_hot, 250 pH) and 0.847 V (ff_cold, 250 pH) without a bit error,
+and it does not fall steadily with the inductance (note "Bondwire sweep"). The sweep ran at all
+four corners, because no sign-off report was at hand to name the worst one.
+
 The planted faults are caught: the buffer outputs crossed at the predriver by the bit-error row at
 tt, and the neutralization capacitor landing on B1 by LVS.
 
