@@ -137,6 +137,15 @@ crossings (-86.9 mV with high-ohmic passives against fast npns), because the tar
 follows the resistor corner. That case and the mirror and trim misses there are listed in
 `signoff/pending`.
 
+`make prbs15` and `make bondwire` (2026-12-21, outside CI) ran the Verilog-A model on one whole
+PRBS15 period, with its parameters fitted at each corner from the schematic of inbuf, predrv and
+bias and the extracted eam_core. These figures come from the model, not from the transistors. The
+lowest eye was 0.675 V high at 40 Gb/s and 0.587 V at 50 Gb/s, both at ss_hot, and no eye had a
+bit error (note "PRBS15 eyes of the model"). With bondwires from 100 to 300 pH at 40 Gb/s, the
+height stayed between 0.661 V (ss_hot, 250 pH) and 0.847 V (ff_cold, 250 pH) without a bit error,
+and it does not fall steadily with the inductance (note "Bondwire sweep"). The sweep ran at all
+four corners, because no sign-off report was at hand to name the worst one.
+
 The planted faults are caught: the buffer outputs crossed at the predriver by the bit-error row at
 tt, and the neutralization capacitor landing on B1 by LVS.
 
@@ -211,6 +220,8 @@ Other targets:
 | `make layout` | draws eam_core into `build/gds/` and `doc/plots/eam_core_layout.png` |
 | `make crossings` | each block's shortest bench at the rail, process and passive crossings, outside CI, recorded in `doc/crossings.rst` |
 | `make powerup-staggered` | the rails ramped 1 us apart in each order, outside CI, recorded in `doc/powerup.rst` |
+| `make prbs15` | the model, fitted at each corner, on a PRBS15 period at 40 and 50 Gb/s, outside CI, recorded in `doc/prbs15.rst` |
+| `make bondwire` | the model's 40 Gb/s PRBS15 eye with bondwires of 100 to 300 pH, at tt and the worst eye corner of the last sign-off report (every corner without one), outside CI, recorded in `doc/bondwire.rst` |
 | `make tables` | sizing tables and their plots |
 | `make sources`, `make probes` | the generated PRBS sources and the probe list of the stress benches |
 | `make rebuilt` | makes the committed generated files again into `build/rebuilt/`, where the sign-off compares them |
