@@ -49,6 +49,7 @@ build/model/soutx.osdi: model/soutx.va
 
 # the committed generated files, made again into build/rebuilt, which the sign-off compares
 rebuilt:
+	$(PYTHON) bench/lib/gen_sources.py --out build/rebuilt/sources
 	$(PYTHON) -m measure.devices probes --drawn eam_core --out build/rebuilt/probes.spice
 	$(PYTHON) -m sizing.tables --build build/rebuilt/sizing_run --tables build/rebuilt/sizing --plots build/rebuilt/plots
 
