@@ -665,11 +665,11 @@ def powerup_section(entries, path, runs, pending):
             list_table(["sequence", *(f"{name.removeprefix('powerup_')} ({units[name]}, {bounds[name]})" for name in rows)],
                        lines), ""]
     if supported:
-        out += ["These sequences meet every bound but forward VCB at every corner run:", ""]
+        out += ["These sequences meet every bound at every corner run, forward VCB left out:", ""]
         out += [f"- {sequence}" for sequence in supported] + [""]
     else:
-        out += ["No sequence meets every bound but forward VCB at every corner run, so no power-up sequence is "
-                "supported yet.", ""]
+        out += ["No sequence meets every bound at every corner run, even with forward VCB left out, so no power-up "
+                "sequence is supported yet.", ""]
     cited = [(key, reason) for _, key, reason in pending if entries[0]["command"] in reason]
     if cited:
         out += ["The open item:", ""] + [f"- ``{key}``: {reason}" for key, reason in cited] + [""]
@@ -849,6 +849,9 @@ def drawn_cells(*reports):
     return list(dict.fromkeys(cells))
 
 
+ENGINEERING = {"F": ("fF", 1e15), "A": ("mA", 1e3), "A/V": ("mA/V", 1e3), "Hz": ("GHz", 1e-9), "V": ("mV", 1e3)}
+
+
 def model_section(report):
     row = report.row("model_agreement")
     path = source.folder_of(report.spec, row.bench, "tt") / "model.json"
@@ -862,7 +865,8 @@ def model_section(report):
             raise MeasureError(f"{path}: parameter {name} lacks its value, unit or about")
         if isinstance(entry["value"], bool) or not isinstance(entry["value"], (int, float)):
             raise MeasureError(f"{path}: parameter {name} is not a number")
-        lines.append((f"``{name}``", show(number(entry["value"], f"{path} {name}")), entry["unit"] or "-", entry["about"]))
+        unit, scale = ENGINEERING.get(entry["unit"], (entry["unit"], 1))
+        lines.append((f"``{name}``", show(scale * number(entry["value"], f"{path} {name}")), unit or "-", entry["about"]))
     figures = {}
     for key in ("model_height_v", "transistor_height_v", "eye_err_pct"):
         if key not in data or isinstance(data[key], bool) or not isinstance(data[key], (int, float)):

@@ -120,8 +120,10 @@ def test_records_model_and_limits(sheet):
     rows = list_tables(sheet)
     assert rows["rails together, EN tied"] == ["1.48", "0"]
     assert rows["VBIAS2 first by 1000 ns, EN tied"] == ["1.7 *", "6.1 *"]
-    assert "These sequences meet every bound but forward VCB at every corner run: - rails together, EN tied" in text
+    assert "These sequences meet every bound at every corner run, forward VCB left out: - rails together, EN tied" in text
     assert rows["``gain``"] == ["4.25", "V/V", "limiting gain of the output stage"]
+    assert rows["``cout1``"] == ["50.04", "fF", "OUT1 port capacitance"]
+    assert rows["``itail``"] == ["9.085", "mA", "limit of the differential output current"]
     assert "the model's eye is 0.621 V high against 0.6 V on the transistors, an error of 3.5 %" in text
     assert "tt 40 200 0.75 0.91 0 ok model 5" in lines
     assert "ss_hot 40 300 not measured not measured not measured eye closed model 6" in lines
