@@ -84,8 +84,9 @@ schematic).
 
 The figures come from `signoff run signoff/soutx.toml` on 2026-12-21, in the final `.ci/run` on a
 clean clone. Every bench simulates the whole IP: inbuf, predrv and bias as schematics with
-estimated wire loads, and eam_core as its drawn layout, extracted with capacitance only. None
-comes from the model, which is not built yet.
+estimated wire loads, and eam_core as its drawn layout, extracted with capacitance only. The model
+row compares the Verilog-A model, fitted from block benches of the same netlist, with those
+transistors at tt. `doc/datasheet.rst` was generated from the same reports by `make datasheet`.
 The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold (ss, rails -5 %,
 0 C) and ff_cold (ff, rails +5 %, 0 C), and the worst corner is given.
 
@@ -103,7 +104,7 @@ The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold
 | ringing 1 to 3 ns after a kick | <= 5 mV | 0.0045 mV | ff_cold | met |
 | B-level loop overshoot | <= 20 % | 1.45 % | ff_cold | met |
 | junction step after power-up | >= 0.6 V | 0.790 V | ss_cold | met |
-| model against transistors | <= 10 % | | | not built (pending) |
+| model eye height against the transistors' | <= 10 % | 4.05 % (model 0.741 V, transistors 0.772 V) | tt | met |
 | bandwidth (stretch) | >= 30 GHz | 18.1 GHz (27.0 GHz at tt, 19.7 at ss_cold, 67.8 at ff_cold) | ss_hot | missed, printed only |
 | eye width at 50 Gb/s (stretch) | >= 0.5 UI | 0.875 UI | ss_hot | met |
 
@@ -147,7 +148,9 @@ and it does not fall steadily with the inductance (note "Bondwire sweep"). The s
 four corners, because no sign-off report was at hand to name the worst one.
 
 The planted faults are caught: the buffer outputs crossed at the predriver by the bit-error row at
-tt, and the neutralization capacitor landing on B1 by LVS.
+tt, the NB diode drawn with six tail units in place of three by the power-up row (0.416 V of
+junction step at ss_cold, where the model's fitted tail current falls from 9.09 to 4.83 mA at tt,
+as `doc/model.rst` records), and the neutralization capacitor landing on B1 by LVS.
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-21, the commit before this text) passed
 190 tests and ended both sign-offs as above in 15 minutes 53 seconds of wall time on 8 cores and
