@@ -2,7 +2,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 from measure import eye, modelfit
 from measure.common import MeasureError
-from measure.trim import soutx_without_includes
+from measure.spice import run, soutx_without_includes
 
 SOURCE_OHM = 50.0
 PHOTOCURRENT_MA = 2.0
@@ -21,7 +20,6 @@ MID_CODE = 8
 DAC_CODES = (0, 1, 2, 4, 8, 15)
 AC_TOP_HZ = 150e9             # pole pair fitted up to here
 PORT_HZ = (1e9, 30e9)         # port admittances fitted between these, above the bias loops
-TROUBLE = re.compile(r"(?im)^.*(error|aborted|singular matrix|timestep too small|transient op).*$")
 VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 EYE_BENCH = "bench/eye40.sp"
 MODEL_LIBRARY = "model/soutx_model.spice"
@@ -145,21 +143,7 @@ def eye_deck(root, header, netlist, behavioural, parameters=None):
     return f'{title}\n.include "{header}"\n{body}\n'
 
 
-# NGSPICE
-
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice stopped with exit code {done.returncode}; see {log}")
-    trouble = TROUBLE.search(done.stdout + done.stderr)
-    if trouble:
-        raise MeasureError(f"ngspice: {trouble[0].strip()}; see {log}")
-    return done.stdout
-
+# RESULTS
 
 def values(text, names, where):
     found = {match[1]: match[2] for match in VALUE.finditer(text)}

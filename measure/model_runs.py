@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import eye, model
+from measure import eye, model, spice
 from measure.common import MeasureError
 
 PATTERN = "prbs15"
@@ -99,7 +99,7 @@ def write_sources(root, folder, rates):
 def eye_of(folder, root, header, card, source, rate, inductance):
     name = step_name(rate, inductance)
     raw = f"{name}.raw"
-    model.run(folder, name, deck(root, header, card, source, rate, inductance, raw))
+    spice.run(folder, name, deck(root, header, card, source, rate, inductance, raw))
     args = eye.parse([str(folder / raw), "--rate", f"{rate}e9", "--pattern", PATTERN])
     _, _, indices, result = eye.measure(args)
     for figure in (result.height, result.width):

@@ -2,18 +2,18 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from measure import spice
 from measure.common import MeasureError
+from measure.spice import soutx_without_includes
 
 CODES = range(16)
 PHOTOCURRENT_MA = 2.0
 DATA_V = 0.1                # each side of the source, as in the static benches
 LINE = re.compile(r"^point (\d+) (one|zero) = (.*)$", re.M)
-TROUBLE = re.compile(r"(?im)^.*(error|aborted|singular matrix|timestep too small|transient op).*$")
 
 
 @dataclass(frozen=True)
@@ -72,12 +72,6 @@ def search(simulate):
 
 # NGSPICE
 
-def soutx_without_includes(root):
-    """The top level alone, because the cells come from the sign-off netlist."""
-    lines = (root / "ip" / "soutx.spice").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
-
-
 def deck(points, header, netlist, root, high):
     lines = [f"trim search, {len(points)} points",
              f'.include "{header}"',
@@ -133,17 +127,7 @@ def simulator(folder, header, netlist, root, high):
         if not points:
             return {}
         count += 1
-        path = folder / f"trim_{count}.sp"
-        path.write_text(deck(points, header, netlist, root, high))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        log = folder / f"trim_{count}.log"
-        log.write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise MeasureError(f"ngspice stopped with exit code {done.returncode}; see {log}")
-        trouble = TROUBLE.search(done.stdout + done.stderr)
-        if trouble:
-            raise MeasureError(f"ngspice: {trouble[0].strip()}; see {log}")
-        return parse(done.stdout, points)
+        return parse(spice.run(folder, f"trim_{count}", deck(points, header, netlist, root, high)), points)
 
     return simulate
 

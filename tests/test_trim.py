@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import trim
+from measure import spice, trim
 from measure.common import MeasureError
 from measure.trim import Point
 
@@ -122,9 +122,9 @@ def test_incomplete_environment_fails(monkeypatch, capsys):
 ])
 def test_failed_simulation_fails(tmp_path, monkeypatch, code, output, message):
     def fake(command, cwd, capture_output, text):
-        return trim.subprocess.CompletedProcess(command, code, output, "")
+        return spice.subprocess.CompletedProcess(command, code, output, "")
 
-    monkeypatch.setattr(trim.subprocess, "run", fake)
+    monkeypatch.setattr(spice.subprocess, "run", fake)
     simulate = trim.simulator(tmp_path, "header.spice", "cells.spice", ROOT, 1.2)
     with pytest.raises(MeasureError, match=message):
         simulate([Point(0.0, 0, 0)])
