@@ -93,8 +93,8 @@ def signal_deck(header, netlist, root, high, out1, out2):
              "alter vin = 0",
              f"dc vip {-SWEEP_V} {SWEEP_V} {SWEEP_V / 60:g}",
              "let vid = v(inp) - v(inn)",
-             "let sink1 = i(vh1)", "let sink2 = i(vh2)",
-             "wrdata transfer.txt vid sink1 sink2"]
+             "let held1 = i(vh1)", "let held2 = i(vh2)",
+             "wrdata transfer.txt vid held1 held2"]
     # DAC1 with the tail steered to OUT2 and DAC2 with the tail steered to OUT1
     for dac, sign in ((1, 1), (2, -1)):
         lines += [f"alter vip = {sign * LARGE_V}", f"alter vin = {-sign * LARGE_V}"]
@@ -103,10 +103,9 @@ def signal_deck(header, netlist, root, high, out1, out2):
             lines += [*trims(code1, code2, high), "op",
                       f"let dac = i(vh{dac})", f'echo "dac{dac}_{code} = $&dac"']
     lines += [*trims(MID_CODE, MID_CODE, high), "alter vip = 0", "alter vin = 0", "op",
-              "let rail1 = -i(vdd)", "let rail2 = -i(vb2)", "let rail12 = -i(v12)",
               "let held1 = i(vh1)", "let held2 = i(vh2)", "let out1_held = v(out1)", "let out2_held = v(out2)",
               *(f'echo "{name} = $&{name}"'
-                for name in ("rail1", "rail2", "rail12", "held1", "held2", "out1_held", "out2_held")),
+                for name in ("held1", "held2", "out1_held", "out2_held")),
               # small signal: input, then each output alone
               "alter @vip[acmag] = 0.5", "alter @vin[acmag] = 0.5", "alter @vin[acphase] = 180",
               "ac dec 20 100meg 200g",
@@ -222,7 +221,7 @@ def fit(folder, operating, signal, rails):
     A held output's current is its load's current less what the IP sinks there, so the sinks
     rise as the held currents fall.
     """
-    vid, held1, held2 = table(folder / "transfer.txt", ["vid", "sink1", "sink2"])[1:]
+    vid, held1, held2 = table(folder / "transfer.txt", ["vid", "held1", "held2"])[1:]
     transfer = modelfit.limiting(vid, held1 - held2)
 
     freq, gr, gi, yr, yi = table(folder / "input.txt", ["gr", "gi", "yr", "yi"])
@@ -304,8 +303,7 @@ def characterise(folder, header, netlist, root, high, rails):
     out2 = (operating["one_out2"] + operating["zero_out2"]) / 2
     text = run(folder, "signal", signal_deck(header, netlist, root, high, out1, out2))
     names = [f"dac{dac}_{code}" for dac in (1, 2) for code in DAC_CODES]
-    signal = values(text, names + ["rail1", "rail2", "rail12", "held1", "held2", "out1_held", "out2_held"],
-                    "signal path")
+    signal = values(text, names + ["held1", "held2", "out1_held", "out2_held"], "signal path")
     parameters, residuals = fit(folder, operating, signal, rails)
     card = folder / "model_params.spice"
     card.write_text(model_card(parameters))

@@ -10,19 +10,19 @@ ROOT = Path(__file__).parent.parent
 
 
 def test_table_reads_named_columns():
-    scale, vid, sink2 = model.table(CASES / "transfer_good.txt", ["vid", "sink2"])
+    scale, vid, held2 = model.table(CASES / "transfer_good.txt", ["vid", "held2"])
     assert list(scale) == [-0.6, -0.59]
     assert list(vid) == [-0.299, -0.294]
-    assert list(sink2) == [2.55e-3, 2.55e-3]
+    assert list(held2) == [2.55e-3, 2.55e-3]
 
 
-@pytest.mark.parametrize("name, message", [("transfer_no_sink1.txt", "no column sink1"),
+@pytest.mark.parametrize("name, message", [("transfer_no_held1.txt", "no column held1"),
                                            ("transfer_garbled.txt", "unreadable number"),
                                            ("transfer_short_row.txt", "3 fields, 4 expected"),
                                            ("transfer_missing.txt", "No such file")])
 def test_table_fails_on_a_bad_block_result(name, message):
     with pytest.raises(MeasureError, match=message):
-        model.table(CASES / name, ["vid", "sink1", "sink2"])
+        model.table(CASES / name, ["vid", "held1", "held2"])
 
 
 def test_values_reads_echoed_figures():
