@@ -16,6 +16,7 @@ PHOTOCURRENT_MA = 2.0
 DATA_V = 0.1                  # emf each side, as in the PRBS sources
 SWEEP_V = 0.6                 # emf each side at the ends of the transfer sweep
 LARGE_V = 0.6                 # emf each side that steers the whole tail to one arm
+IREF_A = 50e-6                # the bench's reference current (bench/lib/rails.spice)
 MID_CODE = 8
 DAC_CODES = (0, 1, 2, 4, 8, 15)
 AC_TOP_HZ = 150e9             # pole pair fitted up to here
@@ -26,10 +27,6 @@ MODEL_LIBRARY = "model/soutx_model.spice"
 
 
 # DECKS
-
-def bits(prefix, code):
-    return {f"{prefix}_{bit}": (code >> bit) & 1 for bit in range(4)}
-
 
 def top_level(header, netlist, root):
     return [f'.include "{header}"',
@@ -255,7 +252,7 @@ def fit(folder, operating, signal, rails):
         "iq1": supply["supply1"] - (vdd - out1) / rl1,
         "iq2": supply["supply2"] - (vbias2 - out2) / rl2,
         "iq12": supply["supply12"],
-        "riref": (operating["one_iref"] + operating["zero_iref"]) / 2 / 50e-6,
+        "riref": (operating["one_iref"] + operating["zero_iref"]) / 2 / IREF_A,
     }
     for name in ("iq1", "iq2", "iq12"):
         if parameters[name] < 0:
