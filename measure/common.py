@@ -190,6 +190,17 @@ def report(figures):
         print(f"{name} = {float(value):.6g}")
 
 
+def save_figure(figure, path):
+    """Write a matplotlib figure as a PNG and close it; a path that can't be written fails."""
+    import matplotlib.pyplot as plt
+    try:
+        figure.savefig(path, dpi=100)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    finally:
+        plt.close(figure)
+
+
 def fail(program, message):
     print(f"{program}: {message}", file=sys.stderr)
     return 1

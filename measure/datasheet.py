@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import eye, raw, record, source
-from measure.common import MeasureError
+from measure.common import MeasureError, save_figure
 
 COMMAND = "python3 -m measure.datasheet"
 IP = "soutx"
@@ -799,13 +799,11 @@ def ac_plot(report, out_dir):
         axes.grid(True, which="both", lw=0.3, alpha=0.5)
         axes.legend(fontsize=8)
         figure.tight_layout()
-        name = "datasheet_ac.png"
-        try:
-            figure.savefig(out_dir / name, dpi=100)
-        except OSError as error:
-            raise MeasureError(f"{out_dir / name}: {error.strerror}") from None
-    finally:
+    except MeasureError:
         plt.close(figure)
+        raise
+    name = "datasheet_ac.png"
+    save_figure(figure, out_dir / name)
     return name, row
 
 

@@ -64,12 +64,7 @@ def plot(path, time, values, indices, eye, args, title=None):
     axes.set_title(title or f"Eye at {args.rate / 1e9:g} Gb/s, {args.pattern}", fontsize=10)
     axes.grid(True, lw=0.3, alpha=0.5)
     figure.tight_layout()
-    try:
-        figure.savefig(path, dpi=100)
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    finally:
-        plt.close(figure)
+    common.save_figure(figure, path)
 
 
 def main(argv=None):

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from measure import eye, model, model_runs, record, source
-from measure.common import MeasureError
+from measure.common import MeasureError, save_figure
 
 COLUMNS = ["command", "date", "source", "corner", "rate_gbps", "bondwire_ph", "height_v", "width_ui", "errors", "status"]
 SOURCE = "model"
@@ -309,12 +309,7 @@ def sweep_plot(path, corners, title):
         axes.grid(True, lw=0.3, alpha=0.5)
     figure.legend(*top.get_legend_handles_labels(), loc="lower center", ncol=4, fontsize=8, frameon=False)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    try:
-        figure.savefig(path, dpi=100)
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    finally:
-        plt.close(figure)
+    save_figure(figure, path)
 
 
 def paragraph(text):
