@@ -154,10 +154,10 @@ as `doc/model.rst` records), and the neutralization capacitor landing on B1 by L
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-21, the commit before this text) passed
 281 tests, ended both sign-offs as above and wrote the datasheet into `build/datasheet/` (equal to
-the committed `doc/datasheet.rst`) in 15 minutes 7 seconds of wall time on 8 cores and 91 minutes
-of CPU time (90 min 49 s user, 37 s system). An earlier clean-clone run of the same circuit took 14
-minutes 24 seconds and 87 minutes of CPU time, with the same figures. A 2-core machine needs about
-45 to 50 minutes. The eye rows
+the committed `doc/datasheet.rst`) in 16 minutes 23 seconds of wall time on 8 cores and 101
+minutes of CPU time (99 min 54 s user, 41 s system). Two earlier clean-clone runs of the same
+circuit took 14 minutes 24 seconds (87 CPU-minutes) and 15 minutes 7 seconds (91 CPU-minutes), with
+the same figures. A 2-core machine needs about 45 to 55 minutes. The eye rows
 at the sixteen rail crossings and the stress and enable runs on the drawn core take most of it, so
 the sign-off is over the hour of CPU time that we aim for. The model bench takes about 2 minutes
 of CPU time at tt, and the second planted fault reruns the power-up bench at the four corners in
