@@ -39,7 +39,7 @@ echo "vci_above_vbias2_v = $&vci_v"
 * reachable by name, so the tail and DAC currents are read from the 50 Ohm loads with the
 * photocurrent off: trims at 0 for the tail (collector currents, 1 % under the tail's own), then
 * one DAC at a time at mid code. The loads' resistance comes from a copy of them in the bench.
-print v(xdut.xin.tail) v(xdut.xpre.vcg) v(xdut.xbias.eout) v(xdut.nit) v(xdut.hdrg) v(xdut.xbias.hx) v(xdut.vci) v(xdut.vpark) v(xdut.nb) v(xdut.xpre.sp)
+print v(xdut.xin.tail) v(xdut.vcd1) v(xdut.xbias.eout) v(xdut.nit) v(xdut.hdrg) v(xdut.xbias.hx) v(xdut.vci) v(xdut.vpark) v(xdut.nb) v(xdut.xpre.sp)
 let sinkp_err_pct = 100 * (@n.xdut.xpre.xmsp.nsg13_lv_nmos[ids] / 4m - 1)
 let sinkn_err_pct = 100 * (@n.xdut.xpre.xmsn.nsg13_lv_nmos[ids] / 4m - 1)
 let sink_err_pct = sinkp_err_pct

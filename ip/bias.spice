@@ -2,9 +2,57 @@
 
 * MASTER
 * IREF flows whether or not EN is high, so NK is always live for the keepers
-xm0 iref iref vss vss sg13_lv_nmos w=1.5u l=0.2u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xm0 iref iref vss vss sg13_lv_nmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xcnk nk vss cap_cmim w=5u l=5u
 xrnk iref nk vss rppd w=1u l=2u
+
+* DISTRIBUTION
+* 0.6 mA branch, twelve master units as four separate devices; its cascode holds the drains at
+* the master's VGS, because its gate is that VGS plus one cascode VGS
+xm1a n1 nk vss vss sg13_lv_nmos w=8u l=4u m=3 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xm1b n1 nk vss vss sg13_lv_nmos w=8u l=4u m=3 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xm1c n1 nk vss vss sg13_lv_nmos w=8u l=4u m=3 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xm1d n1 nk vss vss sg13_lv_nmos w=8u l=4u m=3 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xh1 e1 vcn n1 vss sg13_hv_nmos w=20u l=0.45u m=6 as=6p ad=6p ps=40.6u pd=40.6u
+xhen1 pc enh e1 vss sg13_hv_nmos w=20u l=0.45u as=6p ad=6p ps=40.6u pd=40.6u
+* the branch leaves triode at EN and lets go of gate charge that NK would need tens of
+* nanoseconds to sink; a gate driven the other way at EN takes it back
+xdmpi dd en vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xdmni dd en vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmd dd nk dd vss sg13_lv_nmos w=32u l=4u as=9.6p ad=9.6p ps=64.6u pd=64.6u
+* branch cascode gate, always on
+xrvn vbias1 vcn vss rppd w=0.5u l=85u
+* the cascode runs at a few hundred millivolts of VDS and needs about 0.1 V more of VGS than
+* its diode
+xrvno vcn vcnd vss rppd w=0.5u l=9.6u
+xhvn vcnd vcnd dvn vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmvn dvn dvn vss vss sg13_lv_nmos w=3.2u l=4u as=0.96p ad=0.96p ps=7u pd=7u
+xcvn vcn vss cap_cmim w=15u l=15u
+* hv pmos mirror on VBIAS1, cascoded, on only when enabled. The input current through 0.5 kOhm
+* sets the cascode gate 0.3 V under the diode, so the mirror needs no bias branch of its own
+xp1 x1 pg vbias1 vbias1 sg13_hv_pmos w=20u l=1u m=12 as=6p ad=6p ps=40.6u pd=40.6u
+xp1c pg pc x1 vbias1 sg13_hv_pmos w=20u l=0.45u m=12 as=6p ad=6p ps=40.6u pd=40.6u
+xrpc pg pc vss rppd w=2u l=3.85u
+xp2 x2 pg vbias1 vbias1 sg13_hv_pmos w=20u l=1u m=12 as=6p ad=6p ps=40.6u pd=40.6u
+xppg pg enh vbias1 vbias1 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* NB diode: six tail units as separate devices, under an hv cascode at the unit cascode gate.
+* A follower drives NB from the cascode's drain, which leaves the cascode 1 V of VDS and
+* charges the NB line from VBIAS1
+xp2c nbt pc x2 vbias1 sg13_hv_pmos w=20u l=0.45u m=12 as=6p ad=6p ps=40.6u pd=40.6u
+xm2a dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm2b dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm2c dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm2d dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm2e dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm2f dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xh2 nbt vcd1 dref vss sg13_hv_nmos w=14u l=0.45u as=4.2p ad=4.2p ps=28.6u pd=28.6u
+* off in operation, it holds a path for the NB current while the pair bases are still down
+xh2g nbt vcgn dref vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xhnf vbias1 nbt nb vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xmnf nb nk vss vss sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmnbo nb enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xhnbh nbt hseqd vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+xhnbo nbt enhb vss vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * ENABLE
 xmpi enb en vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -36,84 +84,71 @@ xmsdn hseqd hseqb vss vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8
 xmsep hseqe hseqd vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmsen hseqe hseqd vss vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* DISTRIBUTION
-* 0.3 mA intermediate branch, on only when enabled, charges the NB line in about 1 ns
-xm1 n1 nk vss vss sg13_lv_nmos w=1.5u l=0.2u m=6 as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xmen1 p1 en n1 vss sg13_lv_nmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
-xmp1 p1 p1 vdd12 vdd12 sg13_lv_pmos w=5u l=0.4u m=12 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-xmp2 nb p1 vdd12 vdd12 sg13_lv_pmos w=5u l=0.4u m=12 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-xmpu p1 en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* NB diode: three units of the tail under an hv cascode that holds their drain at the level of
-* the pair emitters, so that the short units mirror without channel-length error
-xm2 dref nb vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xm2c nb vcgn dref vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
-xmnbo nb enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmnbh nb hseqd vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
+* B TARGET
+* REF = VBIAS2 - VBE/R1 * (Rtop + Rsil) + IP * Rtop. The rsil share cancels VBE's temperature
+* drift and IP, a mirrored current, cancels what is left of the resistor corner
+xp4 x4 pg vbias1 vbias1 sg13_hv_pmos w=16.2u l=1u m=4 as=6p ad=6p ps=40.6u pd=40.6u
+xp4c tm pc x4 vbias1 sg13_hv_pmos w=16.2u l=0.45u m=4 as=6p ad=6p ps=40.6u pd=40.6u
+xrtop vbias2 tm vss rppd w=2u l=8u
+xrsil tm ref vss rsil w=1u l=222u
+* VBE over R1, four npns as separate devices
+xht ref tg tx vss sg13_hv_nmos w=20u l=0.45u m=2 as=6p ad=6p ps=40.6u pd=40.6u
+xrx tx vss vss rppd w=2u l=23u
+xqt1 tc tx vss vss npn13G2 Nx=1
+xqt2 tc tx vss vss npn13G2 Nx=1
+xqt3 tc tx vss vss npn13G2 Nx=1
+xqt4 tc tx vss vss npn13G2 Nx=1
+xhtc tg vdd12 tc vss sg13_hv_nmos w=20u l=0.45u as=6p ad=6p ps=40.6u pd=40.6u
+xp3 tg pg vbias1 vbias1 sg13_hv_pmos w=20u l=1u m=2 as=6p ad=6p ps=40.6u pd=40.6u
+xctg tg vss cap_cmim w=5u l=5u
+xhtg tg enhb vss vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* NB CASCODE GATE
-* the parking copy of the B target less one VBE plus one Vgs, switched by ENH so that it is
-* ready before NB; disabled, it is cut off at both ends
-xqcg vbias2 refp ecg vss npn13G2 Nx=1
+* NB GUARD GATE
+* the B target less one VBE plus one VGS, switched by ENH so that it is ready before NB;
+* disabled, it is cut off at both ends
+xqcg vbias2 ref ecg vss npn13G2 Nx=1
 xpcgn tcgn enhb vbias2 vbias2 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrcgn tcgn vcgn vss rppd w=0.5u l=70u
 xhcgo vcgn enhb vss vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmcgd vcgn vcgn ecg vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhcgs ecg enh scgs vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmcgs scgs nk vss vss sg13_lv_nmos w=1.5u l=0.2u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-
-* CASCODE BASE
-* about VBIAS1 - 0.35 V: 1.3 kOhm carrying three units, and the cascode's base current
-xrcas vbias1 vcas vss rppd w=2u l=10u
-xccas vcas vbias1 cap_cmim w=20u l=20u
-xhcas vcas vdd12 scas vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.3p ad=1.8p ps=23.2u pd=12u
-xmcas scas nb vss vss sg13_lv_nmos w=3u l=0.2u m=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-
-* DAC CASCODE BASES
-* VCD1: switched divider from VBIAS1, about 1.6 V, and 0 V when disabled so that no lv unit
-* under the hv cascode sees more than 1.2 V
-xmsd vtop enhb vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=4 as=3p ad=3p ps=20.6u pd=20.6u
-xrd1 vtop vcd1 vss rppd w=0.5u l=16u
-xrd2 vcd1 vss vss rppd w=0.5u l=32u
-xccd1 vcd1 vss cap_cmim w=10u l=10u
-* VCD2: VBIAS2 - 0.45 V, so that the DAC2 npn keeps VCE below 1.45 V
-xrcd2 vbias2 vcd2 vss rppd w=0.5u l=8.8u
-xccd2 vcd2 vss cap_cmim w=10u l=10u
-xhcd2 vcd2 vdd12 scd2 vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
-xmcd2 scd2 nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-
-* B TARGET
-* VBIAS2 - 0.47 V: half of IREF through an rppd hanging from VBIAS2
-xrref vbias2 ref vss rppd w=0.5u l=48.3u
-xhref ref vdd12 sref vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmref sref nk vss vss sg13_lv_nmos w=0.75u l=0.2u as=0.23p ad=0.23p ps=2.1u pd=2.1u
+xmcgs scgs nk vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * ERROR AMPLIFIER
 * pair-base common mode
-xrs1 b1 bcm vss rppd w=0.5u l=9.6u
-xrs2 b2 bcm vss rppd w=0.5u l=9.6u
-* degenerated npn pair, 0.4 mA, with an hv pmos mirror on VBIAS1
-xqa eaa bcm ea vss npn13G2 Nx=1
-xqb eout ref eb vss npn13G2 Nx=1
-xrea ea ee vss rppd w=0.5u l=2u
-xreb eb ee vss rppd w=0.5u l=2u
+xrs1 b1 bcm vss rppd w=2u l=38u
+xrs2 b2 bcm vss rppd w=2u l=38u
+* npn pair, 0.2 mA a side over four separate devices, with an hv pmos mirror on VBIAS1
+xqa1 eaa bcm ea vss npn13G2 Nx=1
+xqa2 eaa bcm ea vss npn13G2 Nx=1
+xqa3 eaa bcm ea vss npn13G2 Nx=1
+xqa4 eaa bcm ea vss npn13G2 Nx=1
+xqb1 eout ref eb vss npn13G2 Nx=1
+xqb2 eout ref eb vss npn13G2 Nx=1
+xqb3 eout ref eb vss npn13G2 Nx=1
+xqb4 eout ref eb vss npn13G2 Nx=1
+xrea ea ee vss rppd w=2u l=7.7u
+xreb eb ee vss rppd w=2u l=7.7u
 xmee ee nb vss vss sg13_lv_nmos w=3u l=0.2u m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmkee ee nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=3 as=3p ad=3p ps=20.6u pd=20.6u
-xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=3 as=3p ad=3p ps=20.6u pd=20.6u
+xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=20u l=0.6u m=3 as=6p ad=6p ps=40.6u pd=40.6u
+xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=20u l=0.6u m=3 as=6p ad=6p ps=40.6u pd=40.6u
 * until NB is up the mirror carries only the keeper and EAA would sit one small VSG under
-* VBIAS1, which is 1.55 V of VCE on the pair at ff; a few microamps more meanwhile
+* VBIAS1, which is 1.55 V of VCE on the pair at ff; a few microamps more meanwhile, from EN
+* until the header is on
 xhsa eaa hseqd sa vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xhsb sa vdd12 sb vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhsb sa vdd12 sc vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhsc sc enh sb vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsa sb nk vss vss sg13_lv_nmos w=0.3u l=0.2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * dominant pole
-xcc eout vss cap_cmim w=85u l=85u
+xcc eout vss cap_cmim w=100u l=100u
 
 * PRESET
 * while disabled EOUT is held one VBE above a replica of the tail below its lowest operating
 * point, so that the tail restarts low and B starts above its final level
-xrpre vbias2 vpre vss rppd w=0.5u l=160u
+xrpre vbias2 vpre vss rppd w=0.5u l=120u
 xqpre vpre vpre vfl vss npn13G2 Nx=1
-xmpre vfl vfl vss vss sg13_lv_nmos w=2.4u l=0.2u as=0.72p ad=0.72p ps=5.6u pd=5.6u
+xmpre vfl vfl vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xhpre eout hseqd vpre vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xppre eout hseqb vpre vbias1 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
@@ -145,13 +180,44 @@ xrhf hx hxf vss rppd w=0.5u l=380u
 xchf hxf vbias1 cap_cmim w=20u l=20u
 xphx hdrg hxf vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u pd=20.6u
 
+* UNIT CASCODE GATE
+* followers from both pair bases, so that EUF is a VBE under the higher one as the pair
+* emitters are, and an hv diode at the cascodes' current density: the NB diode, DAC1 and
+* follower-sink cascodes put their sources where the tail units have their drain. A small share
+* is always on, so the line does not move at EN
+xqufa vbias2 b1 euf vss npn13G2 Nx=1
+xqufb vbias2 b2 euf vss npn13G2 Nx=1
+xmuk euf nk vss vss sg13_lv_nmos w=2.4u l=4u as=0.72p ad=0.72p ps=5.8u pd=5.8u
+xmub euf nb vss vss sg13_lv_nmos w=3u l=0.2u m=2 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xrvu vbias1 vcd1 vss rppd w=0.5u l=190u
+* the cascodes run at a lower VDS than the diode, so they need about 0.1 V more of VGS
+xrvo vcd1 vud vss rppd w=0.5u l=13u
+xhud vud vud euf vss sg13_hv_nmos w=0.33u l=0.45u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xccd1 vcd1 vss cap_cmim w=20u l=20u
+
+* DAC2 CASCODE BASE
+* an npn diode over the same follower, plus the difference of the two npn densities
+xpvd tvd enhb vbias2 vbias2 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xrvd tvd vcd2 vss rppd w=1u l=12u
+xrvs vcd2 vdb vss rppd w=2u l=13u
+xqvd vdb vdb euf vss npn13G2 Nx=1
+xccd2 vcd2 vss cap_cmim w=10u l=10u
+
+* Q1 CASCODE BASE
+* midway between the rails, so that Q1 and its cascode share the forward bias at any rail
+* difference; disabled, the switch at the VBIAS2 end opens and the base rises to VBIAS1
+xrca1 vbias1 vcas vss rppd w=2u l=15u
+xrca2 vcas tca vss rppd w=2u l=15u
+xpca vbias2 enhb tca tca sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xccas vcas vbias1 cap_cmim w=20u l=20u
+
 * INBUF CASCODE BASE
 * enabled: a diode over a node about 0.2 V below VBIAS2, fed by 0.1 mA from VBIAS1. ENH switches
 * it over cascodes on VDD12, so that VCI is up before the tail starts. The 5 kOhm beside the pmos
 * source takes over at the low rail crossing and leaves VCI a few tens of millivolts below VBIAS1
 xhpcd pcg enh tpcd vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xhpcc tpcd vdd12 spcd vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmpcd spcd nk vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmpcd spcd nk vss vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xpcd pcg pcg vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 xpci vci pcg vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
 xpcr vtci enhb vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
@@ -160,7 +226,7 @@ xqci vci vci mci vss npn13G2 Nx=1
 xrmci vbias2 mci vss rppd w=4u l=7.9u
 xhmci mci enh tmci vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 xhmcc tmci vdd12 smci vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
-xmmci smci nk vss vss sg13_lv_nmos w=3u l=0.2u m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmmci smci nk vss vss sg13_lv_nmos w=16u l=1u as=4.8p ad=4.8p ps=32.6u pd=32.6u
 * disabled: one VBE at a microamp above VBIAS2, which shares the forward bias between the input
 * pair and its cascodes
 xrcik vbias1 vci vss rppd w=0.5u l=290u
@@ -168,11 +234,11 @@ xqcik vci vci vbias2 vss npn13G2 Nx=1
 xcci vci vss cap_cmim w=20u l=20u
 
 * POWER-DOWN PARKING LEVEL
-* a copy of the B target one VBE lower than VPARK, so the parked followers put B near its
-* operating level
-xrpk vbias2 refp vss rppd w=0.5u l=48.3u
+* a copy of the B target from IREF one VBE lower than VPARK, so the parked followers put B near
+* its operating level
+xrpk vbias2 refp vss rppd w=0.5u l=96.6u
 xhpk refp vdd12 spk vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmpk spk nk vss vss sg13_lv_nmos w=0.75u l=0.2u as=0.23p ad=0.23p ps=2.1u pd=2.1u
+xmpk spk nk vss vss sg13_lv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xqpk vpark vpark refp vss npn13G2 Nx=1
 xrpkt vbias1 vpark vss rppd w=0.5u l=190u
 .ends bias

@@ -1,4 +1,4 @@
-.subckt predrv inp inn outp outn nb nk vpark vbias1 vss
+.subckt predrv inp inn outp outn nb nk vcg vpark vbias1 vss
 
 * FOLLOWERS
 * the bypassed 70 Ohm drops 0.28 V, which keeps VCE below 1.5 V at the VBIAS1-high crossing
@@ -13,20 +13,14 @@ xqfp colp inp outp vss npn13G2 Nx=3
 xqfn coln inn outn vss npn13G2 Nx=3
 
 * SINKS
-* 4 mA each under an hv cascode, so that no lv sink sees the parked level of B
-xrep outp cp vss rppd w=5u l=1.85u
-xren outn cn vss rppd w=5u l=1.85u
-xhcp cp vcg sp vss sg13_hv_nmos w=10u l=0.45u m=8 as=3p ad=3p ps=20.6u pd=20.6u
-xhcn cn vcg sn vss sg13_hv_nmos w=10u l=0.45u m=8 as=3p ad=3p ps=20.6u pd=20.6u
+* 4 mA each under an hv cascode, so that no lv sink sees the parked level of B; 60 Ohm leaves
+* the cascode about 0.5 V
+xrep outp cp vss rppd w=5u l=1.1u
+xren outn cn vss rppd w=5u l=1.1u
+xhcp cp vcg sp vss sg13_hv_nmos w=10u l=0.45u m=13 as=3p ad=3p ps=20.6u pd=20.6u
+xhcn cn vcg sn vss sg13_hv_nmos w=10u l=0.45u m=13 as=3p ad=3p ps=20.6u pd=20.6u
 xmsp sp nb vss vss sg13_lv_nmos w=3u l=0.2u m=40 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmsn sn nb vss vss sg13_lv_nmos w=3u l=0.2u m=40 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-
-* CASCODE GATE
-* an hv diode over an lv diode at the sinks' densities, fed from VBIAS1
-xrcg vbias1 vcg vss rppd w=0.5u l=240u
-xhcg vcg vcg dcg vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmcg dcg dcg vss vss sg13_lv_nmos w=0.3u l=0.2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xccg vcg vss cap_cmim w=30u l=30u
 
 * POWER-DOWN KEEPERS
 * inputs parked at VPARK and microamp sinks from the always-on line keep the followers biased

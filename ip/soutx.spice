@@ -9,7 +9,7 @@
 xin inp inn bufp bufn lp ln hdr hdrg nit nk vci vbias1 vbias2 vss inbuf
 xlp lp hdr coil l=150p
 xln ln hdr coil l=150p
-xpre bufp bufn b2 b1 nb nk vpark vbias1 vss predrv
+xpre bufp bufn b2 b1 nb nk vcd1 vpark vbias1 vss predrv
 xcore out1 out2 b1 b2 vcas vcd1 vcd2 nb nk t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0
 + vbias1 vbias2 vdd12 vss eam_core
 xbias iref en b1 b2 nb nk nit hdrg vcas vci vcd1 vcd2 vpark vbias1 vbias2 vdd12 vss bias
