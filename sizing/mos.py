@@ -30,7 +30,7 @@ FLAVORS = (Flavor("lv_nmos", "sg13_lv_nmos", (0.13e-6, 0.5e-6), 0.6, 1.2),
 def junctions(width=WIDTH, fingers=FINGERS, length=DIFFUSION_LENGTH):
     """Source and drain areas and perimeters over fingers + 1 strips, sources outermost."""
     finger = width / fingers
-    drains = fingers // 2
+    drains = (fingers + 1) // 2
     sources = fingers + 1 - drains
     area = finger * length
     perimeter = 2 * (finger + length)

@@ -31,11 +31,11 @@ def kit_root():
     return kit
 
 
-def model_lines():
-    """The .lib lines of the typical corner, with the kit path expanded."""
+def model_lines(libraries=MODEL_LIBRARIES):
+    """The .lib lines of the given sections (the typical corner by default), kit path expanded."""
     models = kit_root() / "models"
     lines = []
-    for name, section in MODEL_LIBRARIES:
+    for name, section in libraries:
         path = models / name
         if not path.is_file():
             raise SimulationError(f"{path}: model library missing")
@@ -49,8 +49,9 @@ def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Old vectors are removed so that a run which stops early cannot be read as complete.
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
+    for pattern in ("*.txt", "*.raw"):
+        for stale in folder.glob(pattern):
+            stale.unlink()
     osdi = kit_root() / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     for name in OSDI_MODELS:
