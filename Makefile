@@ -18,9 +18,10 @@ eye: extracted
 	$(PYTHON) -m measure.eye $(EYE_RUN)/eye40.raw --rate 40e9 --pattern prbs7 --plot doc/plots/eye40_tt.png
 	@echo "eye plot: doc/plots/eye40_tt.png"
 
-# sizing tables from ngspice sweeps
+# sizing tables from ngspice sweeps and from sampled runs of the kit's mismatch models
 tables:
 	$(PYTHON) -m sizing.tables
+	$(PYTHON) -m sizing.mismatch
 
 # generated bench files
 sources:
@@ -52,6 +53,7 @@ rebuilt:
 	$(PYTHON) bench/lib/gen_sources.py --out build/rebuilt/sources
 	$(PYTHON) -m measure.devices probes --drawn eam_core --out build/rebuilt/probes.spice
 	$(PYTHON) -m sizing.tables --build build/rebuilt/sizing_run --tables build/rebuilt/sizing --plots build/rebuilt/plots
+	$(PYTHON) -m sizing.mismatch --build build/rebuilt/mismatch_run --tables build/rebuilt/sizing --plots build/rebuilt/plots
 
 test:
 	$(PYTHON) -m pytest -q tests
