@@ -228,7 +228,7 @@ Other targets:
 | `make powerup-staggered` | the rails ramped 1 us apart in each order, outside CI, recorded in `doc/powerup.rst` |
 | `make prbs15` | the model, fitted at each corner, on a PRBS15 period at 40 and 50 Gb/s, outside CI, recorded in `doc/prbs15.rst` |
 | `make bondwire` | the model's 40 Gb/s PRBS15 eye with bondwires of 100 to 300 pH, at tt and the worst eye corner of the last sign-off report (every corner without one), outside CI, recorded in `doc/bondwire.rst` |
-| `make tables` | sizing tables and their plots |
+| `make tables` | sizing tables and their plots, the mismatch tables included (about one CPU-minute) |
 | `make sources`, `make probes` | the generated PRBS sources and the probe list of the stress benches |
 | `make rebuilt` | makes the committed generated files again into `build/rebuilt/`, where the sign-off compares them |
 
@@ -241,7 +241,7 @@ Other targets:
 | `layout/` | the gdstk script of the drawn core and the merge of its extracted fingers |
 | `bench/` | plain ngspice decks, one a bench; `bench/lib/` holds the EAM load, the sources and their generator, and the generated probe list; `bench/outside.toml` is the configuration of the runs outside CI |
 | `measure/` | eye, drift, settling, overshoot, device-stress and trim measurements, the model bench and its fits, the records of the runs outside CI, and the datasheet generator |
-| `sizing/` | fT and gm/ID tables from ngspice sweeps (`sizing/tables/`, `doc/plots/`) |
+| `sizing/` | fT and gm/ID tables from ngspice sweeps, and mismatch tables sampled with fixed seeds from the kit's mismatch models: sigma of the drain current against W, L and gm/ID with its split into the threshold and mobility terms and the dL and dW drawn once an instance, a fit per flavour, sigma of rppd and of npn13G2 VBE (`sizing/tables/`, `doc/plots/`). In the run of `make tables` on 2026-12-21 (device models only, 200 draws a point, so a sigma is known to about 5 %), a 3 x 0.2 um lv nmos unit at 0.1 mA has 3.9 %, almost all from the area terms, and the dL and dW drawn once an instance add 0.6 %. That part sets the floor of large devices (0.4 % for a 100 x 1 um hv pmos at 0.3 mA) and falls with L. Copies made with `m` share one dL and dW draw, while separate instances average it. The rppd draws are not centred on the typical value (up to +1 % on short resistors), and the VBE spread of about 3 mV does not shrink with Nx. |
 | `signoff/` | the configurations of the whole IP and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the generated datasheet, model notes, design review table, design failures, the records of the runs outside CI (`doc/records/` as CSV), plots |
