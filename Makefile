@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/soutx.sim.eye40/spec/eye40/tt
+EYE_PLOT := build/plots/eye40_tt.png
 OUTSIDE := bench/outside.toml
 CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,res_wcs_hbt_bcs
 CROSSING_BENCHES := blevel lstb bloop idle eye40 stab trim
@@ -8,15 +9,16 @@ POWERUP_CASES := --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 SIGNOFF_VALUES := build/signoff/soutx/spec/values.csv
 
-.PHONY: all eye tables sources probes layout extracted model rebuilt test check clean crossings powerup-staggered prbs15 bondwire datasheet
+.PHONY: all eye tables sources probes layout extracted model bench-inputs rebuilt test check clean crossings powerup-staggered prbs15 bondwire datasheet
 
 all: check
 
-# 40 Gb/s eye at typical, printed and plotted for the README
-eye: extracted
+# 40 Gb/s eye at typical, printed and plotted into build/plots
+eye: bench-inputs
 	signoff sim signoff/soutx.toml eye40 --corner tt --samples 0
-	$(PYTHON) -m measure.eye $(EYE_RUN)/eye40.raw --rate 40e9 --pattern prbs7 --plot doc/plots/eye40_tt.png
-	@echo "eye plot: doc/plots/eye40_tt.png"
+	@mkdir -p $(dir $(EYE_PLOT))
+	$(PYTHON) -m measure.eye $(EYE_RUN)/eye40.raw --rate 40e9 --pattern prbs7 --plot $(EYE_PLOT)
+	@echo "eye plot: $(EYE_PLOT)"
 
 # sizing tables from ngspice sweeps
 tables:
@@ -47,6 +49,9 @@ build/model/soutx.osdi: model/soutx.va
 	@mkdir -p build/model
 	openvaf model/soutx.va -o $@
 
+# what every bench of signoff/soutx.toml loads
+bench-inputs: extracted model
+
 # the committed generated files, made again into build/rebuilt, which the sign-off compares
 rebuilt:
 	$(PYTHON) bench/lib/gen_sources.py --out build/rebuilt/sources
@@ -56,7 +61,7 @@ rebuilt:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test extracted model rebuilt
+check: test bench-inputs rebuilt
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== datasheet from the reports"
 	$(PYTHON) -m measure.datasheet --out build/datasheet
@@ -64,7 +69,7 @@ check: test extracted model rebuilt
 	@cat signoff/pending
 
 # Outside CI: each block's shortest bench at the crossings, recorded in doc/crossings.rst
-crossings: extracted model
+crossings: bench-inputs
 	@mkdir -p build/crossings
 	signoff sim $(OUTSIDE) $(CROSSING_BENCHES) -j 2 --corner $(CROSSING_CASES) --out build/crossings/run \
 		> build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
@@ -72,7 +77,7 @@ crossings: extracted model
 		--log build/crossings/sim.log --command "make crossings" --out doc/crossings.rst && exit $$status
 
 # Outside CI: rails staggered in either order, EN low or tied high, recorded in doc/powerup.rst
-powerup-staggered: extracted model
+powerup-staggered: bench-inputs
 	@mkdir -p build/powerup
 	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner tt,ss_cold,ff_cold $(POWERUP_CASES) --out build/powerup/run \
 		> build/powerup/sim.log 2>&1; status=$$?; cat build/powerup/sim.log; \
@@ -80,7 +85,7 @@ powerup-staggered: extracted model
 		--log build/powerup/sim.log --command "make powerup-staggered" --out doc/powerup.rst && exit $$status
 
 # Outside CI: the model fitted at each corner, then a PRBS15 period at 40 and 50 Gb/s, recorded in doc/prbs15.rst
-prbs15: extracted model
+prbs15: bench-inputs
 	@mkdir -p build/prbs15
 	signoff sim $(OUTSIDE) prbs15 -j 2 --corner $(MODEL_CORNERS) --out build/prbs15/run \
 		> build/prbs15/sim.log 2>&1; status=$$?; cat build/prbs15/sim.log; \
@@ -89,7 +94,7 @@ prbs15: extracted model
 
 # Outside CI: bondwires of 100 to 300 pH on the model at tt and at the worst eye corner of the last
 # sign-off report (every corner without one), recorded in doc/bondwire.rst
-bondwire: extracted model
+bondwire: bench-inputs
 	@mkdir -p build/bondwire
 	corners=$$($(PYTHON) -m measure.model_record corners --report $(SIGNOFF_VALUES)) || exit 1; \
 		signoff sim $(OUTSIDE) bondwire -j 2 --corner $$corners --out build/bondwire/run \
