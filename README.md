@@ -163,7 +163,11 @@ the sign-off is over the hour of CPU time that we aim for. The model bench takes
 of CPU time at tt, and the second planted fault reruns the power-up bench at the four corners in
 about one minute of wall time.
 
-![40 Gb/s eye across the junction at tt, 2 mA photocurrent](doc/plots/eye40_tt.png)
+The 40 Gb/s eye across the junction at tt with 2 mA of photocurrent, as `make datasheet` drew it
+from the reports of `signoff run signoff/soutx.toml` on 2026-12-21 (inbuf, predrv and bias as
+schematics, eam_core extracted):
+
+![40 Gb/s eye across the junction at tt, 2 mA photocurrent](doc/plots/datasheet_eye40_tt.png)
 
 ![Layout of eam_core](doc/plots/eam_core_layout.png)
 
@@ -199,15 +203,23 @@ matplotlib, pytest and gdstk, and `signoff`, the sign-off command installed on t
 machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list.
 
-Run the tests, draw and extract the core, then `signoff run` on each configuration in `signoff/`,
-and print the pending list (this is what `.ci/run` calls):
+Every bench loads the extracted core and the compiled model, which `make bench-inputs` builds, and
+every target that runs a bench builds them first. The 40 Gb/s eye at tt is simulated, printed and
+plotted to `build/plots/eye40_tt.png` with
+
+    make eye
+
+The sign-off runs the tests, builds what the benches load, runs `signoff run` on each configuration
+in `signoff/`, writes the datasheet into `build/datasheet/` and prints the pending list:
 
     make check
+
+`.ci/run` calls `make check` and then `make eye`.
 
 The benches get the kit's models and the cells only through `signoff`, so `ngspice -b` on a deck
 alone fails on the kit's device names. Run one bench at one corner with
 
-    make extracted
+    make bench-inputs
     signoff sim signoff/soutx.toml BENCH --corner X
 
 where BENCH is a bench of `signoff/soutx.toml` and X one of its corners (add `--samples 0` to skip
@@ -220,7 +232,8 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make eye` | the 40 Gb/s eye at tt, printed and plotted to `doc/plots/eye40_tt.png` |
+| `make eye` | the 40 Gb/s eye at tt, printed and plotted to `build/plots/eye40_tt.png` |
+| `make bench-inputs` | what every bench loads: the extracted core and the compiled model |
 | `make model` | compiles `model/soutx.va` with OpenVAF into `build/model/soutx.osdi` |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from the reports of the last `make check` (it fails if a report, record or plot is missing) |
 | `make layout` | draws eam_core into `build/gds/` and `doc/plots/eam_core_layout.png` |
