@@ -94,7 +94,7 @@ First review
    * - 11
      - A 1.2 us power-up bench at the eye's time step costs up to two hours a corner.
      - medium
-     - Rails ramp in 100 ns; powerup and idle use a 1 ns step; stress stays at 60 ns.
+     - Rails ramp in 100 ns; powerup and idle use a 1 ns step; stress stays within 60 ns.
      - the sign-off wall time recorded in the README
      - covered
    * - 12

@@ -19,7 +19,7 @@ SOURCES = {  # name: (bits, UI in ps, edge in ps)
     "prbs7_50g": (patterns.pattern("prbs7", 508), 20, 8),
     "runs_40g": (patterns.runs(), 25, 10),
     "prbs7_40g_long": (patterns.pattern("prbs7", 1840), 25, 10),
-    "runs_40g_long": (patterns.pattern("runs", 2440), 25, 10),
+    "runs_40g_long": (patterns.pattern("runs", 1960)[100:], 25, 10),
 }
 
 
@@ -104,6 +104,17 @@ def test_a_few_bits_by_hand():
     assert all(emf(bit) > 0 for bit in range(127, 158))
     assert all(emf(bit) < 0 for bit in range(158, 189))
     assert emf(189) > 0
+
+    # the stress source starts 100 bits in, so its long runs start at bit 27 and 58
+    times_long, positive_long = read_pwl(LIBRARY / "src_runs_40g_long.spice")["vemfp"]
+
+    def stress_emf(bit):
+        return np.interp((bit + 0.5) * 25e-12, times_long, positive_long)
+
+    assert stress_emf(26) < 0
+    assert all(stress_emf(bit) > 0 for bit in range(27, 58))
+    assert all(stress_emf(bit) < 0 for bit in range(58, 89))
+    assert stress_emf(89) > 0
 
     times_50g, positive_50g = read_pwl(LIBRARY / "src_prbs7_50g.spice")["vemfp"]
     assert times_50g[1:3] == pytest.approx([136e-12, 144e-12])
