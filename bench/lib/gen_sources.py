@@ -21,7 +21,7 @@ SOURCES = {
     "prbs7_40g": ("prbs7", 4 * patterns.PRBS7_PERIOD, 40, 10),
     "prbs7_50g": ("prbs7", 4 * patterns.PRBS7_PERIOD, 50, 8),
     "runs_40g": ("runs", len(patterns.runs()), 40, 10),
-    "prbs7_40g_long": ("prbs7", 46 * 40, 40, 10),      # 46 ns
+    "prbs7_40g_long": ("prbs7", 33 * 40, 40, 10),      # 33 ns
     "runs_40g_long": ("runs", 1860, 40, 10),           # 46.5 ns
 }
 
