@@ -43,10 +43,10 @@ xload out1 out2 ctl eam_load
 vctl ctl 0 2
 
 .options method=gear reltol=1e-4
-.save v(xload.kc) v(xload.ka) v(b1) v(b2)
+.save v(xload.kc) v(xload.ka)
 .control
 tran 0.5p 12.7n 0 1p
 let vj = v(xload.kc) - v(xload.ka)
-write core_eye40.raw vj v(b1) v(b2)
+write core_eye40.raw vj
 .endc
 .end
