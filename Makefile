@@ -15,7 +15,7 @@ all: check
 
 # 40 Gb/s eye at typical, printed and plotted into build/plots
 eye: bench-inputs
-	signoff sim signoff/soutx.toml eye40 --corner tt --samples 0
+	signoff sim signoff/soutx.toml eye40 --corner tt --samples 0 -j 2
 	@mkdir -p $(dir $(EYE_PLOT))
 	$(PYTHON) -m measure.eye $(EYE_RUN)/eye40.raw --rate 40e9 --pattern prbs7 --plot $(EYE_PLOT)
 	@echo "eye plot: $(EYE_PLOT)"
