@@ -7,10 +7,10 @@ stress: enable, long runs, photocurrent 0 to 2 mA, trims 8, 0, 15, disable; all 
 
 * SEQUENCE
 * EN up at 0.5 ns, photocurrent ramps in at 7.5 ns, trims 0 at 19.5 ns and 15 at 33.5 ns, EN down at
-* 39.25 ns. Trims 15 wait 33 ns after EN because the B-level loop settles within a millivolt only
-* then at ss, and Q2's VCE at trims 0 peaks once it has. The disable edge peaks up to 6 ns after EN
-* falls (ss_hot), so 7 ns follow it.
-vens ens 0 pwl(0 0 0.5n 0 0.55n {vdd12} 39.25n {vdd12} 39.3n 0)
+* 49.5 ns. At ss the B-level loop comes within a millivolt of its level only 33 ns after EN, and Q2's
+* VCE at trims 0 peaks once it has. DAC2 takes 13 ns to reach code 15, and Q2's forward VCB peaks in
+* the long runs after that. The disable edge peaks up to 6 ns after EN falls (ss_hot).
+vens ens 0 pwl(0 0 0.5n 0 0.55n {vdd12} 49.5n {vdd12} 49.55n 0)
 ren ens en 100
 vctl ctl 0 pwl(0 0 7.5n 0 9.5n 2)
 vmsbs t3s 0 pwl(0 {vdd12} 19.5n {vdd12} 19.55n 0 33.5n 0 33.55n {vdd12})
@@ -31,7 +31,7 @@ xload out1 out2 ctl eam_load
 .options method=gear reltol=1e-4
 .save v(xload.kc) v(xload.ka) v(xdut.hdr) v(xdut.hdrg)
 .control
-tran 1p 46.25n 0 4p
+tran 1p 56.5n 0 4p
 write stress.raw
 .endc
 .end

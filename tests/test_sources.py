@@ -19,7 +19,7 @@ SOURCES = {  # name: (bits, UI in ps, edge in ps)
     "prbs7_50g": (patterns.pattern("prbs7", 508), 20, 8),
     "runs_40g": (patterns.runs(), 25, 10),
     "prbs7_40g_long": (patterns.pattern("prbs7", 1320), 25, 10),
-    "runs_40g_long": (patterns.pattern("runs", 1960)[100:], 25, 10),
+    "runs_40g_long": (patterns.pattern("runs", 2380)[100:], 25, 10),
 }
 
 

@@ -22,7 +22,7 @@ SOURCES = {
     "prbs7_50g": ("prbs7", 4 * patterns.PRBS7_PERIOD, 50, 8),
     "runs_40g": ("runs", len(patterns.runs()), 40, 10),
     "prbs7_40g_long": ("prbs7", 33 * 40, 40, 10),      # 33 ns
-    "runs_40g_long": ("runs", 1860, 40, 10),           # 46.5 ns
+    "runs_40g_long": ("runs", 2280, 40, 10),           # 57 ns
 }
 
 # The stress source starts 100 bits into its pattern, so that EN rises 7 bits ahead of the first
