@@ -266,8 +266,11 @@ def probe_nodes(devices):
 
 # STRESS
 
-def stress(devices, plot, source="", from_ns=None, to_ns=None):
-    """{figure: (value, device path, detail, time in s)} over the record from from_ns to to_ns."""
+def stress(devices, plot, source="", from_ns=None, to_ns=None, before_end_ns=None):
+    """{figure: (value, device path, detail, time in s)} over the record from from_ns to to_ns.
+
+    before_end_ns, when given, also leaves out the record's last before_end_ns.
+    """
     if "time" not in plot:
         raise raw.RawError(f"{source}: no time vector")
     time = plot["time"]
@@ -276,8 +279,11 @@ def stress(devices, plot, source="", from_ns=None, to_ns=None):
         keep &= time >= from_ns * 1e-9
     if to_ns is not None:
         keep &= time <= to_ns * 1e-9
+    if before_end_ns is not None and len(time):
+        keep &= time <= time[-1] - before_end_ns * 1e-9
     if not keep.any():
-        raise raw.RawError(f"{source}: no point from {from_ns} to {to_ns} ns")
+        raise raw.RawError(f"{source}: no point from {from_ns} to {to_ns} ns"
+                           + (f", {before_end_ns} ns before the end" if before_end_ns is not None else ""))
     missing = sorted(set(probe_nodes(devices)) - {name[2:-1] for name in plot if name.startswith("v(")})
     if missing:
         shown = ", ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
@@ -336,6 +342,8 @@ def main(argv=None):
     peaks.add_argument("--top", default="ip/soutx.spice")
     peaks.add_argument("--from-ns", type=float, default=None)
     peaks.add_argument("--to-ns", type=float, default=None)
+    peaks.add_argument("--before-end-ns", type=float, default=None, metavar="NS",
+                       help="leave out the last NS of the record")
     peaks.add_argument("--prefix", default="", help="put before each figure's name")
     peaks.add_argument("--drawn", action="append", default=[], metavar="CELL",
                        help="a cell simulated as its flat extracted netlist")
@@ -348,7 +356,8 @@ def main(argv=None):
             npn = sum(device.model == NPN for device in devices)
             print(f"{npn} npn13G2, {len(devices) - npn} lv MOS, {len(nodes)} nodes: {arguments.out}")
             return 0
-        figures = stress(devices, raw.read(arguments.raw), arguments.raw, arguments.from_ns, arguments.to_ns)
+        figures = stress(devices, raw.read(arguments.raw), arguments.raw, arguments.from_ns, arguments.to_ns,
+                         arguments.before_end_ns)
     except (NetlistError, raw.RawError, OSError) as error:
         print(f"measure.devices: {error}", file=sys.stderr)
         return 1

@@ -185,6 +185,17 @@ def test_record_end_is_ignored(tmp_path, write_raw, run):
     }
 
 
+def test_record_end_is_left_out_from_the_last_point(tmp_path, write_raw, run):
+    # the record ends at 4 ns, so 1.5 ns before the end is the window of --to-ns 2.5
+    path = record(write_raw, tmp_path / "first.raw", quiet(**FIRST_WORST))
+    found = worst(run("devices", "stress", path, "--top", TOP, "--before-end-ns", 1.5))
+    assert found == {
+        "vce_max_v": (1.40, "xdut.xcore.xq1", 2.0),
+        "vcb_fwd_max_v": (0.35, "xdut.xcore.xq1", 1.0),
+        "lv_max_v": (1.40, "xdut.xcore.xdac1.xm1", 2.0),
+    }
+
+
 def test_negative_differences_count_for_lv_mos(tmp_path, write_raw):
     path = record(write_raw, tmp_path / "negative.raw", quiet(xdut__xcore__xdac1__mid=(2, -1.35)))
     value, device, detail, time = devices.stress(devices.find_devices(TOP), raw.read(path))["lv_max_v"]
@@ -225,7 +236,7 @@ def test_missing_node_fails(tmp_path, write_raw, run_process):
     assert outcome.stdout == ""
 
 
-@pytest.mark.parametrize("problem", ["cut short", "no file", "empty window"])
+@pytest.mark.parametrize("problem", ["cut short", "no file", "empty window", "empty window before the end"])
 def test_unreadable_record_fails(tmp_path, write_raw, run, problem):
     path = tmp_path / "record.raw"
     arguments = []
@@ -235,6 +246,8 @@ def test_unreadable_record_fails(tmp_path, write_raw, run, problem):
         path.write_bytes(path.read_bytes()[:-8])
     if problem == "empty window":
         arguments = ["--from-ns", 5]
+    if problem == "empty window before the end":
+        arguments = ["--from-ns", 2, "--before-end-ns", 2.5]
     outcome = run("devices", "stress", path, "--top", TOP, *arguments)
     assert outcome.failed
     assert outcome.stdout == ""
