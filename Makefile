@@ -4,7 +4,11 @@ EYE_RUN := build/signoff/soutx.sim.eye40/spec/eye40/tt
 OUTSIDE := bench/outside.toml
 CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,res_wcs_hbt_bcs
 CROSSING_BENCHES := blevel lstb bloop idle eye40 stab trim
-POWERUP_CASES := --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
+POWERUP_CORNERS := tt,ss_cold,ff_cold
+POWERUP_SUPPORTED := --at sequence=1,2,3
+POWERUP_FAST := --at ramp=1e-7 --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
+POWERUP_SLOW := --at ramp=1e-5 --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=4e-6,7e-6,1e-5
+POWERUP_RUNS := supported fast slow
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 SIGNOFF_VALUES := build/signoff/soutx/spec/values.csv
 
@@ -71,13 +75,21 @@ crossings: extracted model
 		$(PYTHON) -m measure.record crossings --config $(OUTSIDE) --values build/crossings/run/spec/values.csv \
 		--log build/crossings/sim.log --command "make crossings" --out doc/crossings.rst && exit $$status
 
-# Outside CI: rails staggered in either order, EN low or tied high, recorded in doc/powerup.rst
+# Outside CI: the supported sequence, and the rails staggered in either order in 100 ns and 10 us ramps,
+# EN low or tied high, recorded in doc/powerup.rst
 powerup-staggered: extracted model
 	@mkdir -p build/powerup
-	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner tt,ss_cold,ff_cold $(POWERUP_CASES) --out build/powerup/run \
-		> build/powerup/sim.log 2>&1; status=$$?; cat build/powerup/sim.log; \
-		$(PYTHON) -m measure.record powerup --config $(OUTSIDE) --values build/powerup/run/spec/values.csv \
-		--log build/powerup/sim.log --command "make powerup-staggered" --out doc/powerup.rst && exit $$status
+	status=0; \
+	signoff sim $(OUTSIDE) powerup_sequence -j 2 --corner $(POWERUP_CORNERS) $(POWERUP_SUPPORTED) --out build/powerup/supported \
+		> build/powerup/supported.log 2>&1 || status=1; \
+	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner $(POWERUP_CORNERS) $(POWERUP_FAST) --out build/powerup/fast \
+		> build/powerup/fast.log 2>&1 || status=1; \
+	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner $(POWERUP_CORNERS) $(POWERUP_SLOW) --out build/powerup/slow \
+		> build/powerup/slow.log 2>&1 || status=1; \
+	for run in $(POWERUP_RUNS); do cat build/powerup/$$run.log; done; \
+	$(PYTHON) -m measure.record powerup --config $(OUTSIDE) \
+		$(foreach run,$(POWERUP_RUNS),--values build/powerup/$(run)/spec/values.csv --log build/powerup/$(run).log) \
+		--command "make powerup-staggered" --out doc/powerup.rst && exit $$status
 
 # Outside CI: the model fitted at each corner, then a PRBS15 period at 40 and 50 Gb/s, recorded in doc/prbs15.rst
 prbs15: extracted model

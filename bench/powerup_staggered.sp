@@ -1,18 +1,23 @@
-powerup_staggered: VBIAS1 and VBIAS2 ramp 1 us apart in either order, EN low until the rails are up or tied high
+powerup_staggered: VBIAS1 and VBIAS2 ramp apart in either order, in 100 ns or 10 us, EN low until the rails are up or tied high
 .include ip/soutx.spice
 .include bench/lib/eam_load.spice
 .include bench/lib/probes.spice
 
 * ORDER AND ENABLE
 * vbias1_first = 1 ramps VBIAS1 at 0.1 us and VBIAS2 stagger later, 0 the reverse. VDD12 and IREF
-* ramp at 0.1 us. en_tied = 1 ties EN to VDD12, 0 holds EN low until it rises at 1.4 us.
-.param vbias1_first=1 en_tied=0 stagger=1u
-.param early=100n ramp=100n gap={stagger}
+* ramp at 0.1 us. en_tied = 1 ties EN to VDD12, 0 holds EN low until it rises at 1.4 us, or 1 us
+* after the last rail is up with 10 us ramps. The run ends 200 ns after that.
+.param vbias1_first=1 en_tied=0 stagger=1u ramp=100n
+.param early=100n gap={stagger}
 .param late={early + gap}
 .param start1={vbias1_first ? early : late}
 .param start2={vbias1_first ? late : early}
-.param start_en={en_tied ? early : 1400n}
+.param slow={ramp > 1u ? 1 : 0}
+.param enable={slow ? late + ramp + 1u : 1400n}
+.param start_en={en_tied ? early : enable}
 .param rise_en={en_tied ? ramp : 1n}
+.csparam stop={enable + 200n}
+.csparam tmax={slow ? 20n : 1n}
 
 vdd vbias1 0 pwl(0 0 {start1} 0 {start1 + ramp} {vdd})
 vb2 vbias2 0 pwl(0 0 {start2} 0 {start2 + ramp} {vbias2})
@@ -39,10 +44,15 @@ xdut inp inn out1 out2 en t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 iref vbias1 vb
 xload out1 out2 ctl eam_load
 vctl ctl 0 0
 
+* TIME STEP AT EN
+* with 10 us ramps the pulses hold the step to 25 ps for 60 ns from EN; they only place breakpoints
+vtick tick 0 pulse(0 1 {enable} 25p 25p 25p 100p {slow ? 600 : 1})
+rtick tick 0 1k
+
 .options method=gear reltol=1e-4
-.save v(xload.kc) v(xload.ka) @d.xload.dfwd[id]
+.save v(vbias1) v(xload.kc) v(xload.ka) @d.xload.dfwd[id]
 .control
-tran 1n 1.6u 0 1n
+tran 1n $&stop 0 $&tmax
 let forward = v(xload.ka) - v(xload.kc)
 let current = 1000 * @d.xload.dfwd[id]
 meas tran eam_forward_v max forward

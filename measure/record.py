@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from measure import source
 from measure.common import MeasureError
 
@@ -40,21 +42,52 @@ capacitors with the resistors, since both are passives.
 """
 
 POWERUP_TEXT = """\
-Staggered power-up
-==================
+Power-up
+========
 
-The rails of the IP come from three supplies that need not rise together. The ``powerup_staggered``
-bench ramps VBIAS1 and VBIAS2 in 100 ns each, one ``stagger`` after the other in either order,
-with VDD12 and IREF ramping at 0.1 us. EN is either tied to VDD12 or held low until it rises at
-1.4 us in 1 ns. The input holds a static '0' and the photocurrent is off, so that nothing opposes
-a forward-biased junction. The run lasts 1.6 us with a 1 ns time step, at tt and at the
-sign-off's ss_cold and ff_cold corners, on the netlist that the sign-off simulates (the drawn
-eam_core extracted, the other blocks as schematics).
+The IP takes three rails, VBIAS1, VBIAS2 and VDD12, and the reference current IREF, which may come
+from supplies that do not rise together. The supported power-up sequence is:
 
-Every npn13G2 and lv MOS is found in the netlist and checked over the whole run and, in the
-``ramp_`` figures, up to 1.35 us (the ramps, before EN rises in the runs that hold it low). The
-EAM's forward current is the current of the load's forward diode.
+- VDD12 and IREF at any time
+- VBIAS1 - VBIAS2 between 0 and 1.5 V at every instant, so that the rails ramp together and VBIAS1
+  is never behind
+- ramps of 10 us or slower
+- EN low until every rail is in range, or EN tied to VDD12
+
+In it every npn13G2 must keep VCE within 1.5 V, every lv MOS must keep 1.32 V across any two
+terminals, and the EAM junction must carry no more than 1 mA forward. While the IP is disabled, the
+parking level holds B near VBIAS2 - 0.45 V, and an lv pmos diode holds it within about 1.3 V of
+VBIAS1 when VBIAS1 leads by more. The rule has two limits that no parking level can move. With
+VBIAS2 absent and VBIAS1 up, OUT2 sits near 0 V and Q2's collector junction clamps B2 at about
+0.8 V, so the B2 follower sees VBIAS1 - 0.8 V of VCE. With VBIAS2 ahead of VBIAS1, OUT2 pulls the
+EAM junction forward through the loads.
+
+Two benches run here, on the netlist that the sign-off simulates (the drawn eam_core extracted,
+the other blocks as schematics), with the input at a static '0' and the photocurrent off, so that
+nothing opposes a forward-biased junction:
+
+- ``powerup_sequence``, the sign-off's bench of the supported sequence: VBIAS1, VBIAS2, VDD12 and
+  IREF ramp from 0 in 10 us, with the rails together (sequence 1 and 3) or with VBIAS1 ahead by
+  1.5 V (sequence 2, where VBIAS2 starts once VBIAS1 is 1.5 V up, follows at VBIAS1's slope and
+  completes at its own). EN rises at 16 us in sequences 1 and 2 and is tied to VDD12 in sequence 3.
+- ``powerup_staggered``, outside the supported sequence: VBIAS1 and VBIAS2 ramp one ``stagger``
+  apart in either order, in 100 ns or in 10 us each, with VDD12 and IREF ramping at 0.1 us. EN is
+  either tied to VDD12 or held low until it rises in 1 ns, at 1.4 us with 100 ns ramps and 1 us
+  after the last rail with 10 us ramps. Each run ends 200 ns after EN rises.
+
+Every npn13G2 and lv MOS is found in the netlist and checked over the whole run, and in the
+``ramp_`` figures up to 250 ns before the end (the ramps, before EN rises in the runs that hold it
+low). The EAM's forward current is the current of the load's forward diode. The rail difference
+column gives the lowest and highest VBIAS1 - VBIAS2 of each run's ramps, and the rule column the
+part of the supported sequence that the run leaves.
 """
+
+MAX_LEAD = 1.5           # V, VBIAS1 - VBIAS2 at most
+LEAD_TOLERANCE = 0.005   # V, rounding of the rails
+SLOWEST_RAMP = 10e-6     # s, the fastest ramp supported
+BENCH_TITLES = {"powerup_sequence": "Supported sequence", "powerup_staggered": "Outside the supported sequence"}
+ENABLE = {1: "EN low", 2: "EN low", 3: "EN tied"}
+LEADS = {1: "rails together", 2: "VBIAS1 ahead by 1.5 V", 3: "rails together"}
 
 
 @dataclass(frozen=True)
@@ -170,34 +203,165 @@ CASES = [
 ]
 
 
-def case_name(where):
-    """'tt en_tied=1.0 stagger=1e-06 vbias1_first=0.0' as 'tt, VBIAS2 first by 1000 ns, EN tied'."""
+def settings_of(where):
+    """'tt en_tied=1.0 stagger=1e-06' as ('tt', {'en_tied': 1.0, 'stagger': 1e-06}); None for a bad setting."""
     words = where.split()
-    settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
     try:
-        stagger = float(settings["stagger"]) * 1e9
-        first = "VBIAS1" if float(settings["vbias1_first"]) else "VBIAS2"
-        enable = "EN tied" if float(settings["en_tied"]) else "EN low"
-    except (KeyError, ValueError):
-        return where
-    order = "rails together" if stagger == 0 else f"{first} first by {stagger:g} ns"
-    return f"{words[0]}, {order}, {enable}"
+        settings = {name: float(value) for name, value in (word.split("=", 1) for word in words[1:])}
+    except ValueError:
+        return None
+    return (words[0] if words else ""), settings
+
+
+def duration(seconds):
+    """100 ns below a microsecond, 10 us above."""
+    return f"{seconds * 1e9:.3g} ns" if seconds < 1e-6 else f"{seconds * 1e6:.3g} us"
+
+
+def sequence_of(where):
+    """The sequence that a run's settings stand for, without its corner; None if they name none."""
+    found = settings_of(where)
+    if found is None:
+        return None
+    settings = found[1]
+    if "sequence" in settings:
+        number = int(settings["sequence"])
+        if number not in LEADS or number != settings["sequence"]:
+            return None
+        return f"10 us ramps, {LEADS[number]}, {ENABLE[number]}"
+    try:
+        stagger = settings["stagger"]
+        first = "VBIAS1" if settings["vbias1_first"] else "VBIAS2"
+        enable = "EN tied" if settings["en_tied"] else "EN low"
+    except KeyError:
+        return None
+    order = "rails together" if stagger == 0 else f"{first} first by {duration(stagger)}"
+    ramp = f"{duration(settings['ramp'])} ramps, " if "ramp" in settings else ""
+    return f"{ramp}{order}, {enable}"
+
+
+def case_name(where):
+    """'tt en_tied=1.0 stagger=1e-06 vbias1_first=0.0' as 'tt, VBIAS2 first by 1 us, EN tied'."""
+    sequence = sequence_of(where)
+    return where if sequence is None else f"{where.split()[0]}, {sequence}"
+
+
+def rail_difference(where, corners):
+    """(lowest, highest) VBIAS1 - VBIAS2 while the rails of a run ramp, from its settings and its corner's rails.
+
+    A run with no settings is not a power-up run, and has none.
+
+    The schedules are those of the decks: powerup_sequence ramps VBIAS1 from 0 in 10 us, and in
+    sequence 2 VBIAS2 starts once VBIAS1 leads by 1.5 V, keeps that lead until VBIAS1 is up and
+    completes at its own 10 us slope; powerup_staggered ramps each rail in ``ramp``, the second one
+    ``stagger`` after the first.
+    """
+    corner, settings = settings_of(where) or ("", {})
+    if not settings:
+        return None
+    if corner not in corners:
+        raise MeasureError(f"{where}: no corner {corner!r} in the configuration")
+    high, low = corners[corner]
+    if "sequence" in settings:
+        if settings["sequence"] not in LEADS:
+            raise MeasureError(f"{where}: no sequence {settings['sequence']:g}")
+        ramp = 10e-6
+        lead = 1.5 if settings["sequence"] == 2 else 0.0
+        middle = high - lead if lead else low
+        first = [(0.0, 0.0), (ramp, high)]
+        second = [(0.0, 0.0), (lead / high * ramp, 0.0), (ramp, middle), (ramp * (1 + (low - middle) / low), low)]
+    else:
+        try:
+            ramp, stagger, leading = settings.get("ramp", 100e-9), settings["stagger"], settings["vbias1_first"]
+        except KeyError:
+            raise MeasureError(f"{where}: no stagger or order") from None
+        start1, start2 = (0.0, stagger) if leading else (stagger, 0.0)
+        first = [(0.0, 0.0), (start1, 0.0), (start1 + ramp, high)]
+        second = [(0.0, 0.0), (start2, 0.0), (start2 + ramp, low)]
+    times = sorted({time for time, _ in first + second})
+    differences = [np.interp(time, *zip(*first)) - np.interp(time, *zip(*second)) for time in times]
+    return float(min(differences)), float(max(differences))
+
+
+def rule_left(where, corners):
+    """The part of the supported sequence that a run leaves, or "inside" (None for a run with no settings)."""
+    difference = rail_difference(where, corners)
+    if difference is None:
+        return None
+    settings = settings_of(where)[1]
+    ramp = 10e-6 if "sequence" in settings else settings.get("ramp", 100e-9)
+    if difference[0] < -LEAD_TOLERANCE:
+        return "VBIAS2 ahead"
+    if difference[1] > MAX_LEAD + LEAD_TOLERANCE:
+        return f"VBIAS1 ahead by more than {MAX_LEAD:g} V"
+    if ramp < SLOWEST_RAMP * (1 - 1e-6):
+        return f"ramps faster than {duration(SLOWEST_RAMP)}"
+    return "inside"
+
+
+def corners_of(config):
+    """{corner: (VBIAS1, VBIAS2)} of a configuration."""
+    corners = {}
+    for corner in load(config).get("corner", []):
+        try:
+            corners[corner["name"]] = (float(corner["vdd"]), float(corner["params"]["vbias2"]))
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"{config}: corner {corner.get('name')!r} has no vdd or vbias2") from None
+    return corners
 
 
 def sequences(values, leave_out=()):
     """{sequence: {corner: [rows missed]}} over every corner run, leaving out some rows."""
     found = {}
     for row, where, value in values:
-        corner, _, settings = where.partition(" ")
-        sequence = case_name(f"- {settings}").removeprefix("-, ")
+        corner = where.split()[0]
+        sequence = sequence_of(where) or where
         misses = found.setdefault(sequence, {}).setdefault(corner, [])
-        name = row.name.removeprefix("powerup_")
+        name = short(row.name)
         if row.name not in leave_out and status(row, value) != "met" and name not in misses:
             misses.append(name)
     return found
 
 
-def document(kind, values, messages, command, date):
+def short(name):
+    """A row's name without the bench's prefix, which the table's heading gives."""
+    for prefix in ("powerup_", "supported_"):
+        if name.startswith(prefix):
+            return name.removeprefix(prefix)
+    return name
+
+
+def powerup_results(values, corners):
+    """A table of every run and its figures for each bench, in the order of the values, and the bounds."""
+    lines = []
+    found = {(row.name, where): value for row, where, value in values}
+    benches = list(dict.fromkeys(row.bench for row, _, _ in values))
+    for bench in benches:
+        rows = list(dict.fromkeys(row for row, _, _ in values if row.bench == bench))
+        # with no stagger the two orders are the same run, so a case name is shown once
+        cases = list({case_name(where): where for row, where, _ in reversed(values) if row.bench == bench}.values())[::-1]
+        results = []
+        for where in cases:
+            difference = rail_difference(where, corners)
+            cells = [case_name(where), "none" if difference is None else
+                     " to ".join(show(round(end, 3) + 0.0) for end in difference), rule_left(where, corners) or "none"]
+            for row in rows:
+                if (row.name, where) not in found:
+                    cells.append("none *")
+                    continue
+                value = found[row.name, where]
+                cells.append(show(value) + ("" if status(row, value) == "met" else " *"))
+            results.append(cells)
+        title = BENCH_TITLES.get(bench, bench)
+        headings = ["case", "VBIAS1 - VBIAS2 (V)", "rule"] + [f"{short(row.name)} ({row.unit})" for row in rows]
+        lines += [title, "~" * len(title), "", f"The ``{bench}`` bench:", "", table(headings, results), ""]
+    rows = list(dict.fromkeys(row for row, _, _ in values))
+    bounds = list(dict.fromkeys((short(row.name), f"{bound(row)} {row.unit}") for row in rows))
+    lines += ["The bounds:", "", table(["figure", "bound"], bounds), ""]
+    return lines
+
+
+def document(kind, values, messages, command, date, corners=None):
     if kind == "crossings":
         lines = [CROSSINGS_TEXT, table(["case", "MOS", "temp", "VBIAS1", "VBIAS2", "rppd, cmim", "npn13G2"], CASES), ""]
     else:
@@ -211,17 +375,10 @@ def document(kind, values, messages, command, date):
         lines += ["Results", "-------", "", table(["case", "row", "value", "unit", "bound", "status"], results), ""]
         listed = [f"- {row.name} at {where}: {show(value)} {row.unit} ({status(row, value)})" for where, row, value in failed]
     else:
-        rows = list(dict.fromkeys(row for row, _, _ in values))
-        found = {(row.name, where): value for row, where, value in values}
-        # with no stagger the two orders are the same run, so a case name is shown once
-        cases = list({case_name(where): where for _, where, _ in reversed(values)}.values())[::-1]
-        results = [[case_name(where)] + [show(found[row.name, where]) + ("" if status(row, found[row.name, where]) == "met" else " *")
-                                         if (row.name, where) in found else "none *" for row in rows] for where in cases]
-        headings = ["case"] + [f"{row.name.removeprefix('powerup_')} ({row.unit})" for row in rows]
-        lines += ["Results", "-------", "", "An asterisk marks a figure outside its bound.", "",
-                  table(headings, results), "",
-                  table(["row", "bound"], [(row.name.removeprefix("powerup_"), f"{bound(row)} {row.unit}") for row in rows]), ""]
-        listed = []
+        lines += ["Results", "-------", "", "An asterisk marks a figure outside its bound.", ""]
+        lines += powerup_results(values, corners or {})
+        listed = [f"- {short(row.name)} at {case_name(where)}: not measured" for where, row, value in failed
+                  if not math.isfinite(value)]
 
     lines += ["Failures", "--------", ""]
     if kind == "powerup" and failed:
@@ -238,11 +395,11 @@ def document(kind, values, messages, command, date):
     if kind == "powerup":
         forward = {row.name for row, _, _ in values if "vcb_forward" in row.name}
         found = sequences(values, leave_out=forward)
-        corners = list(dict.fromkeys(where.split()[0] for _, where, _ in values))
+        corners_run = list(dict.fromkeys(where.split()[0] for _, where, _ in values))
         supported = [sequence for sequence, misses in found.items() if not any(misses.values())]
         lines += ["Sequence", "--------", "",
                   "Forward VCB is left out here, because the stress sequence misses it as well. A sequence is "
-                  f"supported when it meets every other bound at every corner run ({', '.join(corners)}).", "",
+                  f"supported when it meets every other bound at every corner run ({', '.join(corners_run)}).", "",
                   table(["sequence", "missed"], [(sequence, "; ".join(f"{corner}: {', '.join(names)}" for corner, names in misses.items()
                                                                       if names) or "nothing") for sequence, misses in found.items()]), ""]
         if supported:
@@ -257,8 +414,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.record", description="Record a run outside CI as a document.")
     parser.add_argument("kind", choices=["crossings", "powerup"])
     parser.add_argument("--config", required=True)
-    parser.add_argument("--values", required=True, help="spec/values.csv of the run")
-    parser.add_argument("--log", required=True, help="what signoff sim printed")
+    parser.add_argument("--values", required=True, action="append", help="spec/values.csv of a run (once for each run)")
+    parser.add_argument("--log", required=True, action="append", help="what signoff sim printed (once for each run)")
     parser.add_argument("--command", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--table", help="CSV of the figures (default: records/KIND.csv beside the document)")
@@ -266,19 +423,26 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     table = arguments.table or Path(arguments.out).parent / "records" / f"{arguments.kind}.csv"
     try:
-        netlists = {}
-        values = values_of(arguments.values, rows_of(arguments.config), netlists)
-        sources = sources_of(values, netlists, Path(arguments.values).parent, decks_of(arguments.config))
-        try:
-            printed = Path(arguments.log).read_text().splitlines()
-        except OSError as error:
-            raise MeasureError(f"{arguments.log}: {error.strerror}") from None
+        rows, decks = rows_of(arguments.config), decks_of(arguments.config)
+        values, sources = [], {}
+        for path in arguments.values:
+            netlists = {}
+            found = values_of(path, rows, netlists)
+            sources.update(sources_of(found, netlists, Path(path).parent, decks))
+            values += found
+        printed = []
+        for path in arguments.log:
+            try:
+                printed += Path(path).read_text().splitlines()
+            except OSError as error:
+                raise MeasureError(f"{path}: {error.strerror}") from None
         messages = [line.strip() for line in printed
                     if TROUBLE.search(line) and not line.startswith("row ") and not FIGURES.match(line.strip())]
         date = arguments.date or datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
         if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", date):
             raise MeasureError(f"date {date!r} is not YYYY-MM-DD")
-        text = document(arguments.kind, values, messages, arguments.command, date)
+        corners = corners_of(arguments.config) if arguments.kind == "powerup" else None
+        text = document(arguments.kind, values, messages, arguments.command, date, corners)
         Path(arguments.out).write_text(text)
         write_table(table, arguments.kind, values, sources, arguments.command, date)
     except (MeasureError, OSError) as error:

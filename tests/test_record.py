@@ -15,6 +15,16 @@ WHOLE_IP = """* The cells of bench {bench}
 """
 
 CONFIG = """
+[[corner]]
+name = "tt"
+vdd = 2.5
+params = {vbias2 = 1.7, vdd12 = 1.2}
+
+[[corner]]
+name = "ss_cold"
+vdd = 2.375
+params = {vbias2 = 1.615, vdd12 = 1.14}
+
 [[spec]]
 name = "eye_height"
 figure = "eye40.height_v"
@@ -26,7 +36,14 @@ name = "powerup_vce"
 figure = "powerup_staggered.vce_max_v"
 max = 1.5
 unit = "V"
+
+[[spec]]
+name = "supported_vce"
+figure = "powerup_sequence.vce_max_v"
+max = 1.5
+unit = "V"
 """
+CORNERS = {"tt": (2.5, 1.7), "ss_cold": (2.375, 1.615)}
 
 
 @pytest.fixture(name="config")
@@ -86,10 +103,10 @@ def test_sequences_over_corners(tmp_path, config, order):
     values = record.values_of(write_values(tmp_path / "values.csv", lines[::order]), record.rows_of(config))
     assert record.sequences(values) == {
         "rails together, EN tied": {"tt": [], "ss_cold": ["vce"]},
-        "VBIAS2 first by 1000 ns, EN tied": {"tt": [], "ss_cold": []},
+        "VBIAS2 first by 1 us, EN tied": {"tt": [], "ss_cold": []},
     }
-    text = record.document("powerup", values, [], "make powerup-staggered", "2026-12-20")
-    assert text.endswith("The results support these sequences:\n\n- VBIAS2 first by 1000 ns, EN tied\n")
+    text = record.document("powerup", values, [], "make powerup-staggered", "2026-12-20", CORNERS)
+    assert text.endswith("The results support these sequences:\n\n- VBIAS2 first by 1 us, EN tied\n")
     assert "ss_cold: vce" in text
 
 
@@ -112,10 +129,10 @@ def test_powerup_document_shows_a_case_once(tmp_path, config):
     lines += [f"powerup_vce,tt en_tied=1.0 stagger=1e-06 vbias1_first={first},{vce},V"
               for first, vce in (("0.0", "1.55"), ("1.0", "2.1"))]
     values = record.values_of(write_values(tmp_path / "values.csv", lines), record.rows_of(config))
-    text = record.document("powerup", values, [], "make powerup-staggered", "2026-12-20")
+    text = record.document("powerup", values, [], "make powerup-staggered", "2026-12-20", CORNERS)
     assert text.count("tt, rails together, EN tied  ") == 1
-    assert "VBIAS1 first by 1000 ns, EN tied  tt: vce" in text
-    assert "VBIAS2 first by 1000 ns, EN tied  tt: vce" in text
+    assert "VBIAS1 first by 1 us, EN tied  tt: vce" in text
+    assert "VBIAS2 first by 1 us, EN tied  tt: vce" in text
     assert text.endswith("The results support these sequences:\n\n- rails together, EN tied\n")
 
 
@@ -139,7 +156,7 @@ def test_table_beside_the_document(tmp_path, config):
     assert list(table[0]) == record.COLUMNS
     assert [(line["case"], line["value"], line["max"], line["status"]) for line in table] == [
         ("tt, rails together, EN tied", "1.38", "1.5", "met"),
-        ("ss_cold, VBIAS1 first by 1000 ns, EN low", "1.62", "1.5", "missed"),
+        ("ss_cold, VBIAS1 first by 1 us, EN low", "1.62", "1.5", "missed"),
         ("tt", "", "", "not measured")]
     assert {line["command"] for line in table} == {"make powerup-staggered"}
     assert {line["date"] for line in table} == {"2026-12-21"}
@@ -163,3 +180,115 @@ def test_table_inputs_fail(tmp_path, config, capsys, damage, message):
                         "--out", str(out)]) == 1
     assert message in capsys.readouterr().err
     assert not out.exists()
+
+
+# POWER-UP CASES
+
+@pytest.mark.parametrize("where, name", [
+    ("tt sequence=1.0", "tt, 10 us ramps, rails together, EN low"),
+    ("ss_cold sequence=2.0", "ss_cold, 10 us ramps, VBIAS1 ahead by 1.5 V, EN low"),
+    ("tt sequence=3.0", "tt, 10 us ramps, rails together, EN tied"),
+    ("tt en_tied=0.0 ramp=1e-07 stagger=1e-07 vbias1_first=0.0", "tt, 100 ns ramps, VBIAS2 first by 100 ns, EN low"),
+    ("tt en_tied=1.0 ramp=1e-05 stagger=7e-06 vbias1_first=1.0", "tt, 10 us ramps, VBIAS1 first by 7 us, EN tied"),
+    ("tt en_tied=0.0 stagger=0.0 vbias1_first=1.0", "tt, rails together, EN low"),
+    ("tt sequence=4.0", "tt sequence=4.0"),
+    ("tt stagger=1e-6", "tt stagger=1e-6"),
+    ("tt sequence=one", "tt sequence=one"),
+])
+def test_case_names(where, name):
+    assert record.case_name(where) == name
+
+
+@pytest.mark.parametrize("where, low, high", [
+    ("tt sequence=1.0", 0.0, 0.8),
+    ("tt sequence=2.0", 0.0, 1.5),
+    ("ss_cold sequence=2.0", 0.0, 1.5),
+    ("ss_cold sequence=3.0", 0.0, 0.76),
+    # VBIAS2 waits 4 us of VBIAS1's 10 us ramp, so it is 1.7 V * 0.6 up when VBIAS1 arrives
+    ("tt en_tied=0.0 ramp=1e-05 stagger=4e-06 vbias1_first=1.0", 0.0, 2.5 - 1.7 * 0.6),
+    ("tt en_tied=0.0 ramp=1e-05 stagger=1e-05 vbias1_first=1.0", 0.0, 2.5),
+    ("tt en_tied=0.0 ramp=1e-05 stagger=1e-05 vbias1_first=0.0", -1.7, 0.8),
+    ("ss_cold en_tied=1.0 ramp=1e-07 stagger=1e-07 vbias1_first=0.0", -1.615, 0.76),
+    ("tt en_tied=1.0 stagger=0.0 vbias1_first=1.0", 0.0, 0.8),
+])
+def test_rail_difference(where, low, high):
+    assert record.rail_difference(where, CORNERS) == pytest.approx((low, high))
+
+
+@pytest.mark.parametrize("where, message", [
+    ("ff_cold sequence=1.0", "no corner 'ff_cold'"),
+    ("tt sequence=5.0", "no sequence 5"),
+    ("tt en_tied=1.0 ramp=1e-05", "no stagger or order"),
+])
+def test_rail_difference_of_a_bad_run_fails(where, message):
+    with pytest.raises(record.MeasureError, match=message):
+        record.rail_difference(where, CORNERS)
+
+
+def test_corners_of_the_configuration(config, tmp_path):
+    assert record.corners_of(config) == CORNERS
+    broken = tmp_path / "broken.toml"
+    broken.write_text('[[corner]]\nname = "tt"\nvdd = 2.5\n')
+    with pytest.raises(record.MeasureError, match="no vdd or vbias2"):
+        record.corners_of(broken)
+
+
+def runs_of_two_benches(tmp_path):
+    """values.csv and the log of a supported run and of a staggered run, each in its own folder."""
+    runs = {"supported": ("powerup_sequence", ["supported_vce,tt sequence=2.0,1.29,V", "supported_vce,tt sequence=3.0,1.31,V"]),
+            "slow": ("powerup_staggered", ["powerup_vce,tt en_tied=0.0 ramp=1e-05 stagger=1e-05 vbias1_first=1.0,2.41,V",
+                                           "powerup_vce,tt en_tied=0.0 ramp=1e-05 stagger=4e-06 vbias1_first=1.0,1.44,V"])}
+    arguments = []
+    for run, (bench, lines) in runs.items():
+        spec = tmp_path / run / "spec"
+        spec.mkdir(parents=True)
+        values = write_values(spec / "values.csv", lines)
+        write_cells(spec, bench, [line.split(",")[1] for line in lines])
+        log = tmp_path / f"{run}.log"
+        log.write_text(f"{bench} tt: vce_max_v=1.3\n")
+        arguments += ["--values", str(values), "--log", str(log)]
+    return arguments
+
+
+def test_powerup_record_of_two_benches(tmp_path, config):
+    out = tmp_path / "doc" / "powerup.rst"
+    out.parent.mkdir()
+    assert record.main(["powerup", "--config", str(config), *runs_of_two_benches(tmp_path),
+                        "--command", "make powerup-staggered", "--date", "2026-12-21", "--out", str(out)]) == 0
+    text = out.read_text()
+    lines = [" ".join(line.split()) for line in text.splitlines()]
+    assert "tt, 10 us ramps, VBIAS1 ahead by 1.5 V, EN low 0 to 1.5 inside 1.29" in lines
+    assert "tt, 10 us ramps, VBIAS1 first by 10 us, EN low 0 to 2.5 VBIAS1 ahead by more than 1.5 V 2.41 *" in lines
+    assert "tt, 10 us ramps, VBIAS1 first by 4 us, EN low 0 to 1.48 inside 1.44" in lines
+    assert text.index("Supported sequence\n~~~") < text.index("The ``powerup_sequence`` bench:") < text.index(
+        "Outside the supported sequence\n~~~") < text.index("The ``powerup_staggered`` bench:")
+    assert "10 us ramps, VBIAS1 first by 10 us, EN low tt: vce" in lines
+    assert text.endswith("- 10 us ramps, VBIAS1 ahead by 1.5 V, EN low\n- 10 us ramps, rails together, EN tied\n"
+                         "- 10 us ramps, VBIAS1 first by 4 us, EN low\n")
+    with open(tmp_path / "doc" / "records" / "powerup.csv", newline="") as handle:
+        table = list(csv.DictReader(handle))
+    assert [line["row"] for line in table] == ["supported_vce"] * 2 + ["powerup_vce"] * 2
+
+
+def test_powerup_record_without_its_second_run_fails(tmp_path, config, capsys):
+    arguments = runs_of_two_benches(tmp_path)
+    (tmp_path / "slow" / "spec" / "values.csv").unlink()
+    out = tmp_path / "powerup.rst"
+    assert record.main(["powerup", "--config", str(config), *arguments,
+                        "--command", "make powerup-staggered", "--out", str(out)]) == 1
+    assert "slow/spec/values.csv" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("where, left", [
+    ("tt sequence=2.0", "inside"),
+    ("ss_cold sequence=3.0", "inside"),
+    ("tt en_tied=0.0 ramp=1e-05 stagger=4e-06 vbias1_first=1.0", "inside"),
+    ("tt en_tied=0.0 ramp=1e-05 stagger=7e-06 vbias1_first=1.0", "VBIAS1 ahead by more than 1.5 V"),
+    ("tt en_tied=0.0 ramp=1e-05 stagger=4e-06 vbias1_first=0.0", "VBIAS2 ahead"),
+    ("tt en_tied=1.0 ramp=1e-07 stagger=0.0 vbias1_first=1.0", "ramps faster than 10 us"),
+    ("tt en_tied=1.0 ramp=1e-07 stagger=1e-06 vbias1_first=1.0", "VBIAS1 ahead by more than 1.5 V"),
+    ("tt", None),
+])
+def test_rule_left_by_a_run(where, left):
+    assert record.rule_left(where, CORNERS) == left
