@@ -552,7 +552,7 @@ def electrical(report):
 
 
 def power(report):
-    rows = [row for row in report.rows.values() if "power" in row.name]
+    rows = [row for row in report.rows.values() if row.name == "power" or row.name.startswith("power_")]
     if not rows:
         raise MeasureError(f"{report.name}: no power row")
     out = heading("Power")
@@ -634,43 +634,116 @@ def crossings_section(entries, path, runs, pending):
     return out
 
 
-def powerup_section(entries, path, runs, pending):
-    values = record_values(entries, path)
-    sources = "; ".join(dict.fromkeys(entry["source"] for entry in entries))
-    run = runs.number(entries[0]["command"], entries[0]["date"], str(path))
-    corners = list(dict.fromkeys(where.split()[0] for _, where, _ in values))
-    rows = list(dict.fromkeys(row.name for row, _, _ in values))
-    forward = {row.name for row, _, _ in values if "vcb_forward" in row.name}
-    found = record.sequences(values, leave_out=forward)
+SEQUENCE_ROWS = ("powerup_vce", "powerup_lv_voltage", "powerup_eam_forward")  # the sign-off's rows of the supported sequence
+SUPPORTED_SEQUENCE = [
+    "VDD12 and IREF at any time",
+    f"VBIAS1 - VBIAS2 between 0 and {record.MAX_LEAD:g} V at every instant, so that the rails ramp together and "
+    "VBIAS1 is never behind",
+    f"ramps of {record.duration(record.SLOWEST_RAMP)} or slower",
+    "EN low until every rail is in range, or EN tied to VDD12",
+]
 
+
+def rails_of(report):
+    """{corner: (VBIAS1, VBIAS2)} of a report's configuration."""
+    try:
+        return {corner["name"]: (float(corner["vdd"]), float(corner["params"]["vbias2"]))
+                for corner in report.config.get("corner", [])}
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"{report.name}: a corner without vdd or vbias2") from None
+
+
+def difference_text(wheres, corners):
+    """The widest VBIAS1 - VBIAS2 of some runs, as 'low to high'."""
+    ends = [record.rail_difference(where, corners) for where in wheres]
+    if any(end is None for end in ends):
+        raise MeasureError(f"a power-up run without its settings among {', '.join(wheres)}")
+    return f"{show(round(min(low for low, _ in ends), 3) + 0.0)} to {show(round(max(high for _, high in ends), 3) + 0.0)}"
+
+
+def powerup_section(report, entries, path, runs, pending):
+    corners = rails_of(report)
+    rows = [report.row(name) for name in SEQUENCE_ROWS]
+    order = list(dict.fromkeys(record.sequence_of(where) for row in rows for where, _ in row.values))
+    if None in order:
+        raise MeasureError(f"{report.name}: a power-up row run without its sequence")
+    lines = []
+    for sequence in order:
+        wheres = [where for where, _ in rows[0].values if record.sequence_of(where) == sequence]
+        cells = [sequence, difference_text(wheres, corners)]
+        for row in rows:
+            chosen = [(where, value) for where, value in row.values if record.sequence_of(where) == sequence]
+            if not chosen:
+                raise MeasureError(f"{report.name} row {row.name}: no run of {sequence}")
+            worst = worst_of([(record.Row(row.name, row.low, row.high, row.unit), where, value)
+                              for where, value in chosen])[row.name][2]
+            met = all(row.low <= value <= row.high for _, value in chosen)
+            cells.append(show(worst) + ("" if met else " *"))
+        lines.append(cells)
+    places = ", ".join(dict.fromkeys(where.split()[0] for where, _ in rows[0].values))
+    out = heading("Power-up")
+    out += ["The supported power-up sequence is:", ""] + [f"- {rule}" for rule in SUPPORTED_SEQUENCE] + [""]
+    out += [f"``{report.command}`` runs it in three sequences at {places} "
+            f"({'; '.join(dict.fromkeys(source for row in rows for source in row.sources))}, run {report.run}), "
+            "with 10 us ramps from 0, the input at a static '0' and the photocurrent off. The worst figure of each "
+            "sequence over the corners is below, and an asterisk marks one outside its bound.", "",
+            list_table(["sequence", "VBIAS1 - VBIAS2 (V)",
+                        *(f"``{row.name}`` ({row.unit}, {limit(row.low, row.high)})" for row in rows)], lines), ""]
+
+    values = [(row, where, value) for row, where, value in record_values(entries, path) if row.name.startswith("powerup_")]
+    if not values:
+        raise MeasureError(f"{path}: no run outside the supported sequence")
+    outside = [entry for entry in entries if entry["row"].startswith("powerup_")]
+    sources = "; ".join(dict.fromkeys(entry["source"] for entry in outside))
+    run = runs.number(outside[0]["command"], outside[0]["date"], str(path))
+    record_corners = list(dict.fromkeys(where.split()[0] for _, where, _ in values))
+    judged = [row for row in dict.fromkeys(row.name for row, _, _ in values)
+              if "vcb_forward" not in row and "ramp_" not in row]
+    groups = {}
+    for row, where, value in values:
+        left = record.rule_left(where, corners)
+        if left is None:
+            raise MeasureError(f"{path}: {where} is not a power-up run")
+        groups.setdefault(left, []).append((row, where, value))
+    summary = []
+    for left, chosen in groups.items():
+        wheres = list(dict.fromkeys(where for _, where, _ in chosen))
+        missed = []
+        for name in judged:
+            figures = [(row, value) for row, _, value in chosen if row.name == name]
+            if not figures or all(record.status(row, value) == "met" for row, value in figures):
+                continue
+            row = figures[0][0]
+            finite = [value for _, value in figures if math.isfinite(value)]
+            text = f"{record.short(name)} up to {show(max(finite))} {row.unit}" if finite else f"{record.short(name)} not measured"
+            missed.append(text)
+        what = "none, inside the supported sequence" if left == "inside" else left
+        summary.append(f"- {what}, {len(wheres)} runs ({difference_text(wheres, corners)} V between the rails): "
+                       + ("every bound met" if not missed else ", ".join(missed)))
+
+    found = record.sequences(values, leave_out={row.name for row, _, _ in values if "vcb_forward" in row.name})
     lines = []
     for sequence in found:
-        chosen = [(row, where, value) for row, where, value in values
-                  if record.case_name(f"- {where.partition(' ')[2]}").removeprefix("-, ") == sequence]
+        chosen = [(row, where, value) for row, where, value in values if record.sequence_of(where) == sequence]
         worst = worst_of(chosen)
-        cells = []
-        for name in rows:
+        cells = [sequence, difference_text(list(dict.fromkeys(where for _, where, _ in chosen)), corners)]
+        for name in dict.fromkeys(row.name for row, _, _ in values):
             row, where, value = worst[name]
             mark = "" if record.status(row, value) == "met" else " *"
             cells.append(("none" if not math.isfinite(value) else show(value)) + mark)
-        lines.append([sequence, *cells])
+        lines.append(cells)
     units = {row.name: row.unit for row, _, _ in values}
     bounds = {row.name: limit(row.low, row.high) for row, _, _ in values}
-    supported = [sequence for sequence, misses in found.items() if not any(misses.values())]
-
-    out = heading("Power-up")
-    out += [f"The rails were ramped in each order and together, with EN tied high or held low, at "
-            f"{', '.join(corners)} ({sources}, run {run}). The table gives the worst figure of each sequence over "
-            "those corners, and an asterisk marks one outside its bound.", "",
-            list_table(["sequence", *(f"{name.removeprefix('powerup_')} ({units[name]}, {bounds[name]})" for name in rows)],
-                       lines), ""]
-    if supported:
-        out += ["These sequences meet every bound at every corner run, forward VCB left out:", ""]
-        out += [f"- {sequence}" for sequence in supported] + [""]
-    else:
-        out += ["No sequence meets every bound at every corner run, even with forward VCB left out, so no power-up "
-                "sequence is supported yet.", ""]
-    cited = [(key, reason) for _, key, reason in pending if entries[0]["command"] in reason]
+    out += [f"Outside it, ``{outside[0]['command']}`` ramped the rails in 100 ns and in 10 us, together or one after "
+            f"the other in either order, with EN tied high or held low, at {', '.join(record_corners)} ({sources}, run "
+            f"{run}). The runs are grouped below by the rule of the supported sequence that they break, with the "
+            "figures that missed their bounds (forward VCB left out):", ""]
+    out += summary + [""]
+    out += ["The worst figure of each of these sequences over those corners, with an asterisk on one outside its "
+            "bound:", "",
+            list_table(["sequence", "VBIAS1 - VBIAS2 (V)",
+                        *(f"{record.short(name)} ({units[name]}, {bounds[name]})" for name in units)], lines), ""]
+    cited = [(key, reason) for _, key, reason in pending if outside[0]["command"] in reason]
     if cited:
         out += ["The open item:", ""] + [f"- ``{key}``: {reason}" for key, reason in cited] + [""]
     return out
@@ -1012,7 +1085,7 @@ def document(options, main, others, reports, pending, records, readme, plot_dir)
         text += core_section(other)
     text += power(main)
     text += crossings_section(records["crossings"], Path(options.records) / "crossings.csv", runs, pending)
-    text += powerup_section(records["powerup"], Path(options.records) / "powerup.csv", runs, pending)
+    text += powerup_section(main, records["powerup"], Path(options.records) / "powerup.csv", runs, pending)
     text += trim_section(main, readme, options.readme)
     text += plots_section(main, others[0] if others else main, options.plots, plot_dir)
     text += model_section(main)

@@ -118,9 +118,8 @@ def test_records_model_and_limits(sheet):
     assert "b_level -50 to 0 mV -86.86 res_wcs_hbt_bcs missed" in lines
     assert "eye_height >= 0.6 V 0.6002 ss_cold_low_high met" in lines
     rows = list_tables(sheet)
-    assert rows["rails together, EN tied"] == ["1.48", "0"]
-    assert rows["VBIAS2 first by 1000 ns, EN tied"] == ["1.7 *", "6.1 *"]
-    assert "These sequences meet every bound at every corner run, forward VCB left out: - rails together, EN tied" in text
+    assert rows["100 ns ramps, rails together, EN tied"] == ["0 to 0.8", "1.48", "0"]
+    assert rows["100 ns ramps, VBIAS2 first by 1 us, EN tied"] == ["-1.7 to 0.8", "1.7 *", "6.1 *"]
     assert rows["``gain``"] == ["4.25", "V/V", "limiting gain of the output stage"]
     assert rows["``cout1``"] == ["50.04", "fF", "OUT1 port capacitance"]
     assert rows["``itail``"] == ["9.085", "mA", "limit of the differential output current"]
@@ -129,8 +128,26 @@ def test_records_model_and_limits(sheet):
     assert "ss_hot 40 300 not measured not measured not measured eye closed model 6" in lines
     assert rows["``soutx:spec:vcb_forward``"][0] == "0.47 V at ss_hot vbias2=1.615, limit <= 0.3 (schematic, eam_core extracted, run 1)"
     assert rows["``crossings_b_level``"][0] == "-86.86 mV at res_wcs_hbt_bcs (schematic, eam_core extracted, run 3)"
-    assert rows["``powerup_sequence``"][0] == "4 of 8 figures outside their bounds (schematic, eam_core extracted, run 4)"
+    assert rows["``powerup_sequence``"][0] == "6 of 18 figures outside their bounds (schematic, eam_core extracted, run 4)"
     assert rows["``fault_model``"][0] == "none in the reports or records"
+
+
+def test_powerup(sheet):
+    rows = list_tables(sheet)
+    text = words(sheet)
+    assert "- VBIAS1 - VBIAS2 between 0 and 1.5 V at every instant" in text
+    assert "- ramps of 10 us or slower" in text
+    assert "runs it in three sequences at tt, ss_hot (schematic, eam_core extracted, run 1)" in text
+    # the worst of each sequence over the corners: tt is the worse for some figures, ss_hot for others
+    assert rows["10 us ramps, rails together, EN low"] == ["0 to 0.8", "1.19", "1.25", "0"]
+    assert rows["10 us ramps, VBIAS1 ahead by 1.5 V, EN low"] == ["0 to 1.5", "1.29", "1.25", "4e-30"]
+    assert rows["10 us ramps, rails together, EN tied"] == ["0 to 0.8", "1.38", "1.2", "0"]
+    assert "at tt, ss_hot (schematic, eam_core extracted, run 4)" in text
+    assert "- ramps faster than 10 us, 2 runs (0 to 0.8 V between the rails): every bound met" in text
+    assert "- VBIAS2 ahead, 2 runs (-1.7 to 0.8 V between the rails): vce up to 1.7 V, eam_forward up to 6.1 mA" in text
+    assert "- VBIAS1 ahead by more than 1.5 V, 2 runs (0 to 2.5 V between the rails): vce up to 2.41 V" in text
+    assert "- none, inside the supported sequence, 2 runs (0 to 1.48 V between the rails): every bound met" in text
+    assert rows["10 us ramps, VBIAS1 first by 10 us, EN low"] == ["0 to 2.5", "2.41 *", "0"]
 
 
 def test_plots_written_and_copied(sheet, tmp_path):
@@ -211,6 +228,13 @@ def drop_column(relative, column):
     (replace("reports/soutx/spec/values.csv", "power,tt,64.25,mW,schematic", "power,tt,64.25,mW,layout"), "says layout"),
     (replace("README.md", "T2 range", "DAC range"), "T2 range"),
     (replace("signoff/pending", "a second planted fault", ""), "has no reason"),
+    (lambda case: edit_json(case / "reports/soutx/report.json", drop_item("powerup_vce")), "row powerup_vce is absent"),
+    (both(replace("reports/soutx/spec/values.csv", "powerup_lv_voltage,tt sequence=1,", "powerup_lv_voltage,tt,"),
+          lambda case: shutil.copytree(case / "reports/soutx/spec/powerup_sequence/tt_sequence_1",
+                                       case / "reports/soutx/spec/powerup_sequence/tt")), "without its sequence"),
+    (replace("records/powerup.csv", "ss_hot en_tied=0.0 ramp=1e-05 stagger=4e-06", "ss_cold en_tied=0.0 ramp=1e-05 stagger=4e-06"),
+     "no corner 'ss_cold'"),
+    (replace("records/powerup.csv", "powerup_", "outside_"), "no run outside the supported sequence"),
 ])
 def test_missing_or_garbled_input_fails(run, case, tmp_path, damage, message):
     damage(case)

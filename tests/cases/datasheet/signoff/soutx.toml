@@ -33,6 +33,10 @@ name = "dac_capacitance"
 deck = "bench/dac_capacitance.sp"
 
 [[bench]]
+name = "powerup_sequence"
+deck = "bench/powerup_sequence.sp"
+
+[[bench]]
 name = "model"
 command = "python3 -m measure.model"
 
@@ -57,3 +61,27 @@ figure = "dac_capacitance.dac2_max_ff"
 max = 10
 unit = "fF"
 about = "Capacitance that the DAC2 path adds to OUT2"
+
+[[spec]]
+name = "powerup_vce"
+figure = "powerup_sequence.vce_max_v"
+max = 1.5
+unit = "V"
+at = {sequence = [1, 2, 3]}
+about = "Largest VCE of any npn13G2 in the supported power-up"
+
+[[spec]]
+name = "powerup_lv_voltage"
+figure = "powerup_sequence.lv_max_v"
+max = 1.32
+unit = "V"
+at = {sequence = [1, 2, 3]}
+about = "Largest voltage across an lv MOS in the supported power-up"
+
+[[spec]]
+name = "powerup_eam_forward"
+figure = "powerup_sequence.eam_forward_ma"
+max = 1
+unit = "mA"
+at = {sequence = [1, 2, 3]}
+about = "Largest forward current of the EAM junction in the supported power-up"
