@@ -169,14 +169,14 @@ xcci vci vss cap_cmim w=20u l=20u
 
 * POWER-DOWN PARKING LEVEL
 * a copy of the B target one VBE lower than VPARK, so the parked followers put B near its
-* operating level
+* operating level, or up to 0.25 V higher where the clamp below takes over
 xrpk vbias2 refp vss rppd w=0.5u l=48.3u
 xhpk refp vdd12 spk vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmpk spk nk vss vss sg13_lv_nmos w=0.75u l=0.2u as=0.23p ad=0.23p ps=2.1u pd=2.1u
 xqpk vpark vpark refp vss npn13G2 Nx=1
 xrpkt vbias1 vpark vss rppd w=0.5u l=190u
-* while disabled an lv pmos diode holds VPARK within one VSG of VBIAS1, so that B stays within
-* about 1.3 V of VBIAS1 while VBIAS1 leads VBIAS2 by up to 1.5 V at power-up
+* clamp: while disabled an lv pmos diode holds VPARK within one VSG of VBIAS1, so that B stays
+* within about 1.3 V of VBIAS1 while VBIAS1 leads VBIAS2 by up to 1.5 V at power-up
 xpkc pks enh vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xpkd vpark vpark pks pks sg13_lv_pmos w=10u l=0.13u m=4 as=3p ad=3p ps=20.6u pd=20.6u
 .ends bias
