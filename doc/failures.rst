@@ -391,3 +391,23 @@ signoff/soutx.toml model --corner tt``, 2026-12-21). Fix: the fit runs on the ga
 delay normalised to the response's 3 dB point, with the delay bounded below two periods there and
 18 starting points. It then found 57.1 GHz, Q = 0.72 and 2.4 ps, and the model's eye came within
 4.1 % of the transistors'.
+
+Power-up with VBIAS1 ahead of VBIAS2
+------------------------------------
+The supported power-up lets VBIAS1 lead VBIAS2 by up to 1.5 V. In the first runs of the
+``powerup_sequence`` bench, the sequence that ramps VBIAS1 1.5 V ahead took the error pair's Q_a,
+Q1 and both predriver followers to 1.70 V (ss_hot) to 1.86 V (ff_cold) of VCE at the end of
+VBIAS1's ramp, with VBIAS2 still 1.5 V lower. The rails ramped together stayed at 1.38 V or less.
+The parking level is a copy of the B target taken from VBIAS2, so the parked B sat 1.75 V below
+VBIAS1 at tt, and each of those devices has about VBIAS1 less one VBE on its collector. Fix: while
+disabled, an lv pmos diode from VBIAS1, switched by ENH, holds VPARK within one VSG of VBIAS1. The
+same runs then gave 1.16 V (ss_hot) to 1.30 V (ff_cold) in that sequence and 1.38 V at most in any
+(``signoff sim signoff/soutx.toml powerup_sequence --corner X``, 2026-12-21). At the corners' own
+rails the parked B now sits 0.09 V (ss_cold) to 0.25 V (ss_hot) above VBIAS2 - 0.47 V.
+
+Reverse leakage read as forward current
+---------------------------------------
+The EAM's forward current is the largest current of the load's forward diode over the run. In the
+supported sequences the junction is never forward biased, and the figure came out at -2.3e-33 mA
+at tt, which meets its 1 mA bound only by being negative. Fix: ``powerup_sequence`` counts reverse
+current as none, so the figure is 0 or a forward leakage far below a picoamp.
