@@ -57,10 +57,10 @@ from supplies that do not rise together. The supported power-up sequence is:
 In it every npn13G2 must keep VCE within 1.5 V, every lv MOS must keep 1.32 V across any two
 terminals, and the EAM junction must carry no more than 1 mA forward. While the IP is disabled, the
 parking level holds B near VBIAS2 - 0.45 V, and an lv pmos diode holds it within about 1.3 V of
-VBIAS1 when VBIAS1 leads by more. The rule has two limits that no parking level can move. With
-VBIAS2 absent and VBIAS1 up, OUT2 sits near 0 V and Q2's collector junction clamps B2 at about
-0.8 V, so the B2 follower sees VBIAS1 - 0.8 V of VCE. With VBIAS2 ahead of VBIAS1, OUT2 pulls the
-EAM junction forward through the loads.
+VBIAS1 when VBIAS1 leads by more. Two limits stay whatever the parking level. OUT2 sits near
+VBIAS2, so with VBIAS1 far ahead Q2's collector junction comes forward and holds B2 down, and the
+devices on B see most of VBIAS1. With VBIAS2 ahead of VBIAS1, OUT2 pulls the EAM junction forward
+through the loads.
 
 Two benches run here, on the netlist that the sign-off simulates (the drawn eam_core extracted,
 the other blocks as schematics), with the input at a static '0' and the photocurrent off, so that
@@ -70,10 +70,10 @@ nothing opposes a forward-biased junction:
   IREF ramp from 0 in 10 us, with the rails together (sequence 1 and 3) or with VBIAS1 ahead by
   1.5 V (sequence 2, where VBIAS2 starts once VBIAS1 is 1.5 V up, follows at VBIAS1's slope and
   completes at its own). EN rises at 16 us in sequences 1 and 2 and is tied to VDD12 in sequence 3.
-- ``powerup_staggered``, outside the supported sequence: VBIAS1 and VBIAS2 ramp one ``stagger``
-  apart in either order, in 100 ns or in 10 us each, with VDD12 and IREF ramping at 0.1 us. EN is
-  either tied to VDD12 or held low until it rises in 1 ns, at 1.4 us with 100 ns ramps and 1 us
-  after the last rail with 10 us ramps. Each run ends 200 ns after EN rises.
+- ``powerup_staggered``, mostly outside the supported sequence: VBIAS1 and VBIAS2 ramp one
+  ``stagger`` apart in either order, in 100 ns or in 10 us each, with VDD12 and IREF ramping at
+  0.1 us. EN is either tied to VDD12 or held low until it rises in 1 ns, at 1.4 us with 100 ns
+  ramps and 1 us after the last rail with 10 us ramps. Each run ends 200 ns after EN rises.
 
 Every npn13G2 and lv MOS is found in the netlist and checked over the whole run, and in the
 ``ramp_`` figures up to 250 ns before the end (the ramps, before EN rises in the runs that hold it
@@ -85,7 +85,7 @@ part of the supported sequence that the run leaves.
 MAX_LEAD = 1.5           # V, VBIAS1 - VBIAS2 at most
 LEAD_TOLERANCE = 0.005   # V, rounding of the rails
 SLOWEST_RAMP = 10e-6     # s, the fastest ramp supported
-BENCH_TITLES = {"powerup_sequence": "Supported sequence", "powerup_staggered": "Outside the supported sequence"}
+BENCH_TITLES = {"powerup_sequence": "Supported sequence", "powerup_staggered": "Staggered rails"}
 ENABLE = {1: "EN low", 2: "EN low", 3: "EN tied"}
 LEADS = {1: "rails together", 2: "VBIAS1 ahead by 1.5 V", 3: "rails together"}
 

@@ -261,7 +261,7 @@ def test_powerup_record_of_two_benches(tmp_path, config):
     assert "tt, 10 us ramps, VBIAS1 first by 10 us, EN low 0 to 2.5 VBIAS1 ahead by more than 1.5 V 2.41 *" in lines
     assert "tt, 10 us ramps, VBIAS1 first by 4 us, EN low 0 to 1.48 inside 1.44" in lines
     assert text.index("Supported sequence\n~~~") < text.index("The ``powerup_sequence`` bench:") < text.index(
-        "Outside the supported sequence\n~~~") < text.index("The ``powerup_staggered`` bench:")
+        "Staggered rails\n~~~") < text.index("The ``powerup_staggered`` bench:")
     assert "10 us ramps, VBIAS1 first by 10 us, EN low tt: vce" in lines
     assert text.endswith("- 10 us ramps, VBIAS1 ahead by 1.5 V, EN low\n- 10 us ramps, rails together, EN tied\n"
                          "- 10 us ramps, VBIAS1 first by 4 us, EN low\n")
