@@ -7,7 +7,7 @@ CROSSING_BENCHES := blevel lstb bloop idle eye40 stab trim
 POWERUP_CORNERS := tt,ss_cold,ff_cold
 POWERUP_SUPPORTED := --at sequence=1,2,3
 POWERUP_FAST := --at ramp=1e-7 --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=0,1e-7,1e-6
-POWERUP_SLOW := --at ramp=1e-5 --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=4e-6,7e-6,1e-5
+POWERUP_SLOW := --at ramp=1e-5 --at vbias1_first=0,1 --at en_tied=0,1 --at stagger=2e-6,4e-6,7e-6,1e-5
 POWERUP_RUNS := supported fast slow
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 SIGNOFF_VALUES := build/signoff/soutx/spec/values.csv

@@ -640,7 +640,8 @@ SUPPORTED_SEQUENCE = [
     f"VBIAS1 - VBIAS2 between 0 and {record.MAX_LEAD:g} V at every instant, so that the rails ramp together and "
     "VBIAS1 is never behind",
     f"ramps of {record.duration(record.SLOWEST_RAMP)} or slower",
-    "EN low until every rail is in range, or EN tied to VDD12",
+    f"EN low until every rail is in range, or EN tied to VDD12 while VBIAS1 - VBIAS2 stays within "
+    f"{record.MAX_LEAD_TIED:g} V",
 ]
 
 

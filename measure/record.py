@@ -52,15 +52,18 @@ from supplies that do not rise together. The supported power-up sequence is:
 - VBIAS1 - VBIAS2 between 0 and 1.5 V at every instant, so that the rails ramp together and VBIAS1
   is never behind
 - ramps of 10 us or slower
-- EN low until every rail is in range, or EN tied to VDD12
+- EN low until every rail is in range, or EN tied to VDD12 while VBIAS1 - VBIAS2 stays within 1 V
 
 In it every npn13G2 must keep VCE within 1.5 V, every lv MOS must keep 1.32 V across any two
 terminals, and the EAM junction must carry no more than 1 mA forward. While the IP is disabled, the
 parking level holds B near VBIAS2 - 0.45 V, and an lv pmos diode holds it within about 1.3 V of
-VBIAS1 when VBIAS1 leads by more. Two limits stay whatever the parking level. OUT2 sits near
+VBIAS1 when VBIAS1 leads by more. Three limits stay whatever the parking level. OUT2 sits near
 VBIAS2, so with VBIAS1 far ahead Q2's collector junction comes forward and holds B2 down, and the
 devices on B see most of VBIAS1. With VBIAS2 ahead of VBIAS1, OUT2 pulls the EAM junction forward
-through the loads.
+through the loads. With EN tied, the IP is enabled while VBIAS2 is still low; once VBIAS1 leads by
+more than about 1 V, B stands far above its target, the B-level loop takes the inbuf tail to the
+top of its range, the header actuator opens the header, and the buffer outputs and B fall to 0 V
+for a few microseconds, which leaves the followers with the whole of VBIAS1.
 
 Two benches run here, on the netlist that the sign-off simulates (the drawn eam_core extracted,
 the other blocks as schematics), with the input at a static '0' and the photocurrent off, so that
@@ -83,6 +86,7 @@ part of the supported sequence that the run leaves.
 """
 
 MAX_LEAD = 1.5           # V, VBIAS1 - VBIAS2 at most
+MAX_LEAD_TIED = 1.0      # V, the same with EN tied to VDD12
 LEAD_TOLERANCE = 0.005   # V, rounding of the rails
 SLOWEST_RAMP = 10e-6     # s, the fastest ramp supported
 BENCH_TITLES = {"powerup_sequence": "Supported sequence", "powerup_staggered": "Staggered rails"}
@@ -294,9 +298,15 @@ def rule_left(where, corners):
         return "VBIAS2 ahead"
     if difference[1] > MAX_LEAD + LEAD_TOLERANCE:
         return f"VBIAS1 ahead by more than {MAX_LEAD:g} V"
+    if tied(settings) and difference[1] > MAX_LEAD_TIED + LEAD_TOLERANCE:
+        return f"EN tied with VBIAS1 ahead by more than {MAX_LEAD_TIED:g} V"
     if ramp < SLOWEST_RAMP * (1 - 1e-6):
         return f"ramps faster than {duration(SLOWEST_RAMP)}"
     return "inside"
+
+
+def tied(settings):
+    return settings.get("en_tied", 0) == 1 or settings.get("sequence") == 3
 
 
 def corners_of(config):

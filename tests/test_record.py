@@ -288,6 +288,9 @@ def test_powerup_record_without_its_second_run_fails(tmp_path, config, capsys):
     ("tt en_tied=0.0 ramp=1e-05 stagger=4e-06 vbias1_first=0.0", "VBIAS2 ahead"),
     ("tt en_tied=1.0 ramp=1e-07 stagger=0.0 vbias1_first=1.0", "ramps faster than 10 us"),
     ("tt en_tied=1.0 ramp=1e-07 stagger=1e-06 vbias1_first=1.0", "VBIAS1 ahead by more than 1.5 V"),
+    # with EN tied VBIAS1 may lead by 1 V: 4 us ahead it leads by 1.48 V, 1 us ahead by 0.97 V
+    ("tt en_tied=1.0 ramp=1e-05 stagger=4e-06 vbias1_first=1.0", "EN tied with VBIAS1 ahead by more than 1 V"),
+    ("tt en_tied=1.0 ramp=1e-05 stagger=1e-06 vbias1_first=1.0", "inside"),
     ("tt", None),
 ])
 def test_rule_left_by_a_run(where, left):
