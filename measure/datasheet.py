@@ -698,29 +698,10 @@ def powerup_section(report, entries, path, runs, pending):
     sources = "; ".join(dict.fromkeys(entry["source"] for entry in outside))
     run = runs.number(outside[0]["command"], outside[0]["date"], str(path))
     record_corners = list(dict.fromkeys(where.split()[0] for _, where, _ in values))
-    judged = [row for row in dict.fromkeys(row.name for row, _, _ in values)
-              if "vcb_forward" not in row and "ramp_" not in row]
-    groups = {}
-    for row, where, value in values:
-        left = record.rule_left(where, corners)
-        if left is None:
-            raise MeasureError(f"{path}: {where} is not a power-up run")
-        groups.setdefault(left, []).append((row, where, value))
-    summary = []
-    for left, chosen in groups.items():
-        wheres = list(dict.fromkeys(where for _, where, _ in chosen))
-        missed = []
-        for name in judged:
-            figures = [(row, value) for row, _, value in chosen if row.name == name]
-            if not figures or all(record.status(row, value) == "met" for row, value in figures):
-                continue
-            row = figures[0][0]
-            finite = [value for _, value in figures if math.isfinite(value)]
-            text = f"{record.short(name)} up to {show(max(finite))} {row.unit}" if finite else f"{record.short(name)} not measured"
-            missed.append(text)
-        what = "none, inside the supported sequence" if left == "inside" else left
-        summary.append(f"- {what}, {len(wheres)} runs ({difference_text(wheres, corners)} V between the rails): "
-                       + ("every bound met" if not missed else ", ".join(missed)))
+    try:
+        summary = record.rule_summary(values, corners)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
     found = record.sequences(values, leave_out={row.name for row, _, _ in values if "vcb_forward" in row.name})
     lines = []

@@ -309,6 +309,38 @@ def tied(settings):
     return settings.get("en_tied", 0) == 1 or settings.get("sequence") == 3
 
 
+def rule_summary(values, corners):
+    """One line for each part of the supported sequence that runs leave ("inside" for none): how many runs,
+    their rail difference and the largest figure of each judged row that missed (forward VCB and the ramp_
+    figures left out)."""
+    judged = [name for name in dict.fromkeys(row.name for row, _, _ in values)
+              if "vcb_forward" not in name and "ramp_" not in name]
+    groups = {}
+    for row, where, value in values:
+        left = rule_left(where, corners)
+        if left is None:
+            raise MeasureError(f"{where} is not a power-up run")
+        groups.setdefault(left, []).append((row, where, value))
+    lines = []
+    for left, chosen in groups.items():
+        wheres = list(dict.fromkeys(where for _, where, _ in chosen))
+        ends = [rail_difference(where, corners) for where in wheres]
+        low, high = min(end[0] for end in ends), max(end[1] for end in ends)
+        missed = []
+        for name in judged:
+            figures = [(row, value) for row, _, value in chosen if row.name == name]
+            if not figures or all(status(row, value) == "met" for row, value in figures):
+                continue
+            finite = [value for _, value in figures if math.isfinite(value)]
+            unit = figures[0][0].unit
+            missed.append(f"{short(name)} up to {show(max(finite))} {unit}" if finite else f"{short(name)} not measured")
+        what = "none, inside the supported sequence" if left == "inside" else left
+        runs = len(dict.fromkeys(case_name(where) for where in wheres))
+        lines.append(f"- {what}, {runs} run{'s' if runs > 1 else ''} ({show(round(low, 3) + 0.0)} to {show(round(high, 3) + 0.0)} V "
+                     "between the rails): " + ("every bound met" if not missed else ", ".join(missed)))
+    return lines
+
+
 def corners_of(config):
     """{corner: (VBIAS1, VBIAS2)} of a configuration."""
     corners = {}
@@ -408,14 +440,24 @@ def document(kind, values, messages, command, date, corners=None):
         corners_run = list(dict.fromkeys(where.split()[0] for _, where, _ in values))
         supported = [sequence for sequence, misses in found.items() if not any(misses.values())]
         lines += ["Sequence", "--------", "",
-                  "Forward VCB is left out here, because the stress sequence misses it as well. A sequence is "
-                  f"supported when it meets every other bound at every corner run ({', '.join(corners_run)}).", "",
+                  "Forward VCB is left out here, because the stress sequence misses it as well. A sequence "
+                  f"passes when it meets every other bound at every corner run ({', '.join(corners_run)}).", "",
                   table(["sequence", "missed"], [(sequence, "; ".join(f"{corner}: {', '.join(names)}" for corner, names in misses.items()
                                                                       if names) or "nothing") for sequence, misses in found.items()]), ""]
+        lines += ["By the rule of the supported sequence that they break, with the largest figure of each row "
+                  "that missed (the ramp_ figures left out as well):", ""]
+        lines += rule_summary([entry for entry in values if (settings_of(entry[1]) or ("", {}))[1]], corners or {}) + [""]
         if supported:
-            lines += ["The results support these sequences:", ""] + [f"- {sequence}" for sequence in supported]
+            lines += ["These sequences pass:", ""] + [f"- {sequence}" for sequence in supported] + [""]
         else:
-            lines.append("None of these sequences is supported at every corner.")
+            lines += ["No sequence passes at every corner.", ""]
+        inside = [(row, where, value) for row, where, value in values if row.name not in forward
+                  and rule_left(where, corners or {}) == "inside" and status(row, value) != "met"]
+        if inside:
+            lines += ["These runs inside the supported sequence missed a bound:", ""]
+            lines += [f"- {case_name(where)}: {short(row.name)} {show(value)} {row.unit}" for row, where, value in inside]
+        else:
+            lines.append("Every run inside the supported sequence met every bound.")
         lines.append("")
     return "\n".join(lines)
 

@@ -106,7 +106,9 @@ def test_sequences_over_corners(tmp_path, config, order):
         "VBIAS2 first by 1 us, EN tied": {"tt": [], "ss_cold": []},
     }
     text = record.document("powerup", values, [], "make powerup-staggered", "2026-12-20", CORNERS)
-    assert text.endswith("The results support these sequences:\n\n- VBIAS2 first by 1 us, EN tied\n")
+    assert "These sequences pass:\n\n- VBIAS2 first by 1 us, EN tied\n" in text
+    # 100 ns ramps are outside the supported sequence, so the miss at ss_cold is not one inside it
+    assert text.endswith("Every run inside the supported sequence met every bound.\n")
     assert "ss_cold: vce" in text
 
 
@@ -133,7 +135,8 @@ def test_powerup_document_shows_a_case_once(tmp_path, config):
     assert text.count("tt, rails together, EN tied  ") == 1
     assert "VBIAS1 first by 1 us, EN tied  tt: vce" in text
     assert "VBIAS2 first by 1 us, EN tied  tt: vce" in text
-    assert text.endswith("The results support these sequences:\n\n- rails together, EN tied\n")
+    assert "These sequences pass:\n\n- rails together, EN tied\n" in text
+    assert text.endswith("Every run inside the supported sequence met every bound.\n")
 
 
 def test_table_beside_the_document(tmp_path, config):
@@ -263,8 +266,11 @@ def test_powerup_record_of_two_benches(tmp_path, config):
     assert text.index("Supported sequence\n~~~") < text.index("The ``powerup_sequence`` bench:") < text.index(
         "Staggered rails\n~~~") < text.index("The ``powerup_staggered`` bench:")
     assert "10 us ramps, VBIAS1 first by 10 us, EN low tt: vce" in lines
-    assert text.endswith("- 10 us ramps, VBIAS1 ahead by 1.5 V, EN low\n- 10 us ramps, rails together, EN tied\n"
-                         "- 10 us ramps, VBIAS1 first by 4 us, EN low\n")
+    assert "- none, inside the supported sequence, 3 runs (0 to 1.5 V between the rails): every bound met" in lines
+    assert "- VBIAS1 ahead by more than 1.5 V, 1 run (0 to 2.5 V between the rails): vce up to 2.41 V" in lines
+    assert ("These sequences pass:\n\n- 10 us ramps, VBIAS1 ahead by 1.5 V, EN low\n- 10 us ramps, rails together, EN tied\n"
+            "- 10 us ramps, VBIAS1 first by 4 us, EN low\n") in text
+    assert text.endswith("Every run inside the supported sequence met every bound.\n")
     with open(tmp_path / "doc" / "records" / "powerup.csv", newline="") as handle:
         table = list(csv.DictReader(handle))
     assert [line["row"] for line in table] == ["supported_vce"] * 2 + ["powerup_vce"] * 2
@@ -295,3 +301,30 @@ def test_powerup_record_without_its_second_run_fails(tmp_path, config, capsys):
 ])
 def test_rule_left_by_a_run(where, left):
     assert record.rule_left(where, CORNERS) == left
+
+
+def test_a_miss_inside_the_supported_sequence_is_named(tmp_path, config):
+    lines = ["supported_vce,tt sequence=1.0,1.38,V", "supported_vce,ss_cold sequence=1.0,1.56,V",
+             "powerup_vce,tt en_tied=1.0 ramp=1e-05 stagger=4e-06 vbias1_first=1.0,2.5,V",
+             "powerup_vce,tt en_tied=0.0 ramp=1e-05 stagger=4e-06 vbias1_first=1.0,1.51,V"]
+    values = record.values_of(write_values(tmp_path / "values.csv", lines), record.rows_of(config))
+    text = record.document("powerup", values, [], "make powerup-staggered", "2026-12-20", CORNERS)
+    assert text.endswith("These runs inside the supported sequence missed a bound:\n\n"
+                         "- ss_cold, 10 us ramps, rails together, EN low: vce 1.56 V\n"
+                         "- tt, 10 us ramps, VBIAS1 first by 4 us, EN low: vce 1.51 V\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rule_summary_takes_the_largest_miss(tmp_path, config, order):
+    lines = ["powerup_vce,tt en_tied=0.0 ramp=1e-05 stagger=1e-05 vbias1_first=0.0,1.62,V",
+             "powerup_vce,ss_cold en_tied=0.0 ramp=1e-05 stagger=1e-05 vbias1_first=0.0,1.7,V",
+             "powerup_vce,tt en_tied=0.0 ramp=1e-05 stagger=2e-06 vbias1_first=0.0,1.35,V"]
+    values = record.values_of(write_values(tmp_path / "values.csv", lines[::order]), record.rows_of(config))
+    assert record.rule_summary(values, CORNERS) == [
+        "- VBIAS2 ahead, 3 runs (-1.7 to 0.8 V between the rails): vce up to 1.7 V"]
+
+
+def test_rule_summary_of_a_run_without_settings_fails(tmp_path, config):
+    values = record.values_of(write_values(tmp_path / "values.csv", ["powerup_vce,tt,1.2,V"]), record.rows_of(config))
+    with pytest.raises(record.MeasureError, match="not a power-up run"):
+        record.rule_summary(values, CORNERS)
