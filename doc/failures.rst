@@ -411,3 +411,19 @@ The EAM's forward current is the largest current of the load's forward diode ove
 supported sequences the junction is never forward biased, and the figure came out at -2.3e-33 mA
 at tt, which meets its 1 mA bound only by being negative. Fix: ``powerup_sequence`` counts reverse
 current as none, so the figure is 0 or a forward leakage far below a picoamp.
+
+EN tied with VBIAS1 ahead
+-------------------------
+The supported sequence was first meant to allow EN tied to VDD12 with VBIAS1 up to 1.5 V ahead.
+With 10 us ramps, VDD12 ramping with VBIAS1 and VBIAS2 starting 4 us later (at most 1.48 V
+behind at tt), a predriver follower saw the whole of VBIAS1, 2.5 V of VCE at tt (``make
+powerup-staggered``, 2026-12-21). The IP is enabled while VBIAS2 is still low, so B stands far above
+its target of VBIAS2 - 0.47 V. The B-level loop takes the inbuf tail to the top of its range, the
+header actuator opens the header, and the buffer outputs and B fall to 0 V for about 2.5 us. With
+VBIAS2 starting 1 us after VBIAS1 (at most 0.92 to 1.02 V behind), every npn13G2 stayed within
+1.41 V at tt, ss_cold and ff_cold (``signoff sim bench/outside.toml powerup_staggered`` with
+``--at ramp=1e-5 --at stagger=1e-6 --at vbias1_first=1 --at en_tied=1``, 2026-12-21). Starting
+2 us after (1.08 to 1.20 V behind) gave 1.50 V at ss_cold, 1.66 V at tt and 2.20 V at ff_cold.
+Fix: open. EN may be tied only while VBIAS1 leads by 1 V at most, and is held low
+otherwise. Holding ENH low until VBIAS2 is within about 1 V of VBIAS1 would lift this, but that
+belongs to the enable level shifter, not to the parking level.
