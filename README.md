@@ -45,26 +45,37 @@ reports and the records of the runs outside CI.
 |---|---|---|---|
 | INP, INN | in | common mode VBIAS2 | 200 mVppd differential from a 50 Ohm source; 50 Ohm per side to VBIAS2 on chip; INP - INN > 0 drives the junction to more reverse bias |
 | OUT1, OUT2 | out | 2.14 V and 1.41 V mean at tt | OUT1 to the EAM cathode, OUT2 to the anode, each through a 200 pH bondwire into 50 fF of pad and ESD |
-| EN | in | 1.2 V CMOS | high: enabled; held low until the rails are up |
+| EN | in | 1.2 V CMOS | high: enabled; at power-up held low until every rail is in range, or tied to VDD12 while VBIAS1 leads VBIAS2 by 1 V at most |
 | T1_3..T1_0, T2_3..T2_0 | in | 1.2 V CMOS | binary trims of DAC1 (LSB 0.1 mA) and DAC2 (LSB 0.4 mA); mid code 8 |
 | IREF | in | 0.55 to 0.67 V over the corners | 50 uA sourced into the pin from VDD12, enabled or not |
-| VBIAS1 | supply | 2.5 V | 2.375 to 2.625 V |
+| VBIAS1 | supply | 2.5 V | 2.375 to 2.625 V; at power-up 0 to 1.5 V above VBIAS2 at every instant, in ramps of 10 us or slower |
 | VBIAS2 | supply | 1.7 V | 1.615 to 1.785 V, independently of VBIAS1 |
-| VDD12 | supply | 1.2 V | 1.14 to 1.26 V |
+| VDD12 | supply | 1.2 V | 1.14 to 1.26 V; VDD12 and IREF may come up at any time |
 | VSS | supply | 0 V | |
 
 The temperature range is 0 to 95 C.
 
 ## Power-up and trim
 
-The staggered power-up runs (`make powerup-staggered`, 2026-12-21, at tt, ss_cold and ff_cold on
-the drawn core) found no sequence yet that keeps every npn13G2 within 1.5 V of VCE while the rails
-ramp, so no power-up sequence is supported without a stress excursion. The least stressful is
-VBIAS1 and VBIAS2 ramped together with EN tied to VDD12: the bias block's tail follower reaches
-1.61 to 1.65 V of VCE for a few nanoseconds at the end of the ramp, and no current flows forward
-through the EAM. VBIAS2 ahead of VBIAS1 forward-biases the EAM with 4 to 7 mA. VBIAS1 ahead, or EN
-held low through the ramp, takes a predriver follower to 2.1 to 2.5 V while the parking level
-settles. The record is `doc/powerup.rst`, and the open item is in `signoff/pending`.
+The supported power-up keeps VBIAS1 - VBIAS2 between 0 and 1.5 V at every instant, so the rails
+ramp together with VBIAS1 never behind, in ramps of 10 us or slower. VDD12 and IREF may come up at
+any time. EN is held low until every rail is in range, or tied to VDD12 if VBIAS1 never leads by
+more than 1 V. The sign-off's `powerup_sequence` bench ramps the rails in 10 us, together with EN
+low and then rising, together with EN tied, and with VBIAS1 1.5 V ahead and EN low. At the four
+corners every npn13G2 stays within 1.377 V of VCE (ss_cold, EN tied, the bias block's tail
+follower), every lv MOS within 1.274 V (ff_cold), and no current flows forward through the EAM
+(`signoff sim signoff/soutx.toml powerup_sequence`, 2026-12-21, on the drawn core). While
+disabled, an lv pmos diode holds the parking level within one VSG of VBIAS1, so that B follows
+VBIAS1 when it leads. Without it, VBIAS1 1.5 V ahead took the predriver followers, Q1 and the
+error pair to 1.70 to 1.86 V.
+
+`make powerup-staggered` (2026-12-21, at tt, ss_cold and ff_cold on the drawn core) records what
+lies outside. VBIAS2 ahead of VBIAS1 forward-biases the EAM through the loads, with up to 6.9 mA
+when VBIAS2 is up first, at either ramp speed. With EN low, VBIAS1 up to about 2 V ahead stays
+within 1.47 V of VCE, but VBIAS1 up before VBIAS2 starts reaches 1.62 V at ff_cold. With EN tied,
+a lead of 1.08 to 1.20 V already gives 1.50 to 2.20 V, because the IP is enabled with VBIAS2 low,
+the B-level loop opens the header to pull B down to its low target, and B falls to 0 V. Ramps of
+100 ns reach 1.61 to 1.79 V even with the rails together. The record is `doc/powerup.rst`.
 
 The DACs restore the junction's mean reverse bias at 2 mA of photocurrent to its value with no
 photocurrent and both DACs at code 0. The `trim` bench finds the codes at each corner:
@@ -178,8 +189,10 @@ about one minute of wall time.
   replica of the header gate's timing releases NB and the inbuf tail once the header conducts.
   B therefore restarts above its final level and never falls more than 23 mV below it after EN.
 - When disabled, the follower bases are parked at VPARK, a copy of the B target one VBE up, and
-  microamp keepers from the always-on NK line hold every emitter node, so B stays near its
-  operating level. The follower sinks sit under hv cascodes.
+  microamp keepers from the always-on NK line hold every emitter node. An lv pmos diode holds
+  VPARK within one VSG of VBIAS1, so B parks up to 0.25 V above its operating level and stays
+  within about 1.3 V of VBIAS1 while VBIAS1 leads VBIAS2 at power-up. The follower sinks sit
+  under hv cascodes.
 - VCI, the inbuf cascode base, is a diode over a node 0.2 V below VBIAS2, clamped a few tens of
   millivolts below VBIAS1 at the low rail crossing. When disabled it is one microamp VBE above
   VBIAS2.
@@ -225,7 +238,7 @@ Other targets:
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from the reports of the last `make check` (it fails if a report, record or plot is missing) |
 | `make layout` | draws eam_core into `build/gds/` and `doc/plots/eam_core_layout.png` |
 | `make crossings` | each block's shortest bench at the rail, process and passive crossings, outside CI, recorded in `doc/crossings.rst` |
-| `make powerup-staggered` | the rails ramped 1 us apart in each order, outside CI, recorded in `doc/powerup.rst` |
+| `make powerup-staggered` | the supported power-up sequence, and the rails ramped in 100 ns and in 10 us, together or apart in either order, outside CI, recorded in `doc/powerup.rst` |
 | `make prbs15` | the model, fitted at each corner, on a PRBS15 period at 40 and 50 Gb/s, outside CI, recorded in `doc/prbs15.rst` |
 | `make bondwire` | the model's 40 Gb/s PRBS15 eye with bondwires of 100 to 300 pH, at tt and the worst eye corner of the last sign-off report (every corner without one), outside CI, recorded in `doc/bondwire.rst` |
 | `make tables` | sizing tables and their plots |
