@@ -45,7 +45,7 @@ xload out1 out2 ctl eam_load
 vctl ctl 0 0
 
 * TIME STEP AT EN
-* with 10 us ramps the pulses hold the step to 25 ps for 60 ns from EN; they only place breakpoints
+* the pulses only place breakpoints, which hold the step to 25 ps for 60 ns from EN with 10 us ramps
 vtick tick 0 pulse(0 1 {enable} 25p 25p 25p 100p {slow ? 600 : 1})
 rtick tick 0 1k
 
