@@ -21,12 +21,12 @@ xdmpi dd en vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6
 xdmni dd en vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmd dd nk dd vss sg13_lv_nmos w=32u l=4u as=9.6p ad=9.6p ps=64.6u pd=64.6u
 * branch cascode gate, always on
-xrvn vbias1 vcn vss rppd w=0.5u l=85u
+xrvn vbias1 vcn vss rppd w=0.5u l=170u
 * the cascode runs at a few hundred millivolts of VDS and needs about 0.1 V more of VGS than
 * its diode
-xrvno vcn vcnd vss rppd w=0.5u l=9.6u
-xhvn vcnd vcnd dvn vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmvn dvn dvn vss vss sg13_lv_nmos w=3.2u l=4u as=0.96p ad=0.96p ps=7u pd=7u
+xrvno vcn vcnd vss rppd w=0.5u l=19.2u
+xhvn vcnd vcnd dvn vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmvn dvn dvn vss vss sg13_lv_nmos w=1.6u l=4u as=0.48p ad=0.48p ps=3.8u pd=3.8u
 xcvn vcn vss cap_cmim w=15u l=15u
 * hv pmos mirror on VBIAS1, cascoded, on only when enabled. The input current through 0.5 kOhm
 * sets the cascode gate 0.3 V under the diode, so the mirror needs no bias branch of its own
@@ -35,9 +35,9 @@ xp1c pg pc x1 vbias1 sg13_hv_pmos w=20u l=0.45u m=12 as=6p ad=6p ps=40.6u pd=40.
 xrpc pg pc vss rppd w=2u l=3.85u
 xp2 x2 pg vbias1 vbias1 sg13_hv_pmos w=20u l=1u m=12 as=6p ad=6p ps=40.6u pd=40.6u
 xppg pg enh vbias1 vbias1 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* NB diode: six tail units as separate devices, under an hv cascode at the unit cascode gate.
-* A follower drives NB from the cascode's drain, which leaves the cascode 1 V of VDS and
-* charges the NB line from VBIAS1
+* NB diode: six tail units as separate devices, under an hv cascode whose gate follows the B
+* target, so that their drain sits near the pair emitters. A follower drives NB from the
+* cascode's drain, which leaves the cascode 1 V of VDS and charges the NB line from VBIAS1
 xp2c nbt pc x2 vbias1 sg13_hv_pmos w=20u l=0.45u m=12 as=6p ad=6p ps=40.6u pd=40.6u
 xm2a dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xm2b dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
@@ -45,11 +45,12 @@ xm2c dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xm2d dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xm2e dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xm2f dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xh2 nbt vcd1 dref vss sg13_hv_nmos w=14u l=0.45u as=4.2p ad=4.2p ps=28.6u pd=28.6u
-* off in operation, it holds a path for the NB current while the pair bases are still down
-xh2g nbt vcgn dref vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xh2 nbt vcgn dref vss sg13_hv_nmos w=7u l=0.45u m=5 as=2.1p ad=2.1p ps=14.6u pd=14.6u
+* clamp: while the cascode gate is up and NB still low, the units' drain lifts NB instead of
+* rising past NB plus one threshold
+xmdc dref dref nb vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhnf vbias1 nbt nb vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
-xmnf nb nk vss vss sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmnf nb nk vss vss sg13_lv_nmos w=3u l=0.2u m=2 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmnbo nb enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xhnbh nbt hseqd vss vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
 xhnbo nbt enhb vss vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -103,10 +104,11 @@ xp3 tg pg vbias1 vbias1 sg13_hv_pmos w=20u l=1u m=2 as=6p ad=6p ps=40.6u pd=40.6
 xctg tg vss cap_cmim w=5u l=5u
 xhtg tg enhb vss vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* NB GUARD GATE
-* the B target less one VBE plus one VGS, switched by ENH so that it is ready before NB;
+* NB CASCODE GATE
+* the parking copy of the B target less one VBE plus one VGS, switched by ENH so that it is
+* ready before NB;
 * disabled, it is cut off at both ends
-xqcg vbias2 ref ecg vss npn13G2 Nx=1
+xqcg vbias2 refp ecg vss npn13G2 Nx=1
 xpcgn tcgn enhb vbias2 vbias2 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrcgn tcgn vcgn vss rppd w=0.5u l=70u
 xhcgo vcgn enhb vss vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -134,11 +136,9 @@ xmkee ee nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=20u l=0.6u m=3 as=6p ad=6p ps=40.6u pd=40.6u
 xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=20u l=0.6u m=3 as=6p ad=6p ps=40.6u pd=40.6u
 * until NB is up the mirror carries only the keeper and EAA would sit one small VSG under
-* VBIAS1, which is 1.55 V of VCE on the pair at ff; a few microamps more meanwhile, from EN
-* until the header is on
+* VBIAS1, which is 1.55 V of VCE on the pair at ff; a few microamps more meanwhile
 xhsa eaa hseqd sa vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xhsb sa vdd12 sc vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xhsc sc enh sb vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhsb sa vdd12 sb vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsa sb nk vss vss sg13_lv_nmos w=0.3u l=0.2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * dominant pole
 xcc eout vss cap_cmim w=100u l=100u
@@ -159,6 +159,8 @@ xrfol vbias2 cfol vss rppd w=0.5u l=2u
 xqfol cfol eout fe vss npn13G2 Nx=1
 xmfol fe nb vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xmkfol fe nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* takes up what ENH couples into FE through the pass switch
+xcfe fe vss cap_cmim w=8u l=8u
 * the pass is two switches in series and the hold two in parallel: when EN falls the pass opens
 * and the hold closes at once, and at enable the pass waits for the header
 xhpass fe enh fp vss sg13_hv_nmos w=10u l=0.45u m=2 as=3p ad=3p ps=20.6u pd=20.6u
@@ -182,9 +184,9 @@ xphx hdrg hxf vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u 
 
 * UNIT CASCODE GATE
 * followers from both pair bases, so that EUF is a VBE under the higher one as the pair
-* emitters are, and an hv diode at the cascodes' current density: the NB diode, DAC1 and
-* follower-sink cascodes put their sources where the tail units have their drain. A small share
-* is always on, so the line does not move at EN
+* emitters are, and an hv diode at the cascodes' current density: the DAC1 and follower-sink
+* cascodes put their sources where the tail units have their drain. A small share is always on,
+* so the line does not move at EN
 xqufa vbias2 b1 euf vss npn13G2 Nx=1
 xqufb vbias2 b2 euf vss npn13G2 Nx=1
 xmuk euf nk vss vss sg13_lv_nmos w=2.4u l=4u as=0.72p ad=0.72p ps=5.8u pd=5.8u
@@ -194,13 +196,22 @@ xrvu vbias1 vcd1 vss rppd w=0.5u l=190u
 xrvo vcd1 vud vss rppd w=0.5u l=13u
 xhud vud vud euf vss sg13_hv_nmos w=0.33u l=0.45u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xccd1 vcd1 vss cap_cmim w=20u l=20u
+* disabled, B can park well above its operating level; the line is then held to one pmos VSG
+* over VDD12, so that the lv sinks under these cascodes stay within their rating
+xhvuc vcd1 enhb vuc vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xpvud vdd12 vdd12 vuc vuc sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
 
 * DAC2 CASCODE BASE
-* an npn diode over the same follower, plus the difference of the two npn densities
+* an npn diode over the same follower, plus the difference of the two npn densities. Disabled,
+* the feed and the diode's emitter open and the base rises to VBIAS2, so that the DAC2 npn keeps
+* its VCE low while OUT2 sits above VBIAS2 with photocurrent
 xpvd tvd enhb vbias2 vbias2 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xrvd tvd vcd2 vss rppd w=1u l=12u
 xrvs vcd2 vdb vss rppd w=2u l=13u
-xqvd vdb vdb euf vss npn13G2 Nx=1
+xqvd vdb vdb evd vss npn13G2 Nx=1
+xhvd evd enh euf vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xmkvd evd nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xpvu vcd2 enh vbias2 vbias2 sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xccd2 vcd2 vss cap_cmim w=10u l=10u
 
 * Q1 CASCODE BASE
@@ -235,14 +246,16 @@ xcci vci vss cap_cmim w=20u l=20u
 
 * POWER-DOWN PARKING LEVEL
 * a copy of the B target from IREF one VBE lower than VPARK, so the parked followers put B near
-* its operating level, or up to 0.25 V higher where the clamp below takes over
-xrpk vbias2 refp vss rppd w=0.5u l=96.6u
+* its operating level
+xrpk vbias2 refp vss rppd w=0.5u l=44u
 xhpk refp vdd12 spk vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmpk spk nk vss vss sg13_lv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmpk spk nk vss vss sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xqpk vpark vpark refp vss npn13G2 Nx=1
 xrpkt vbias1 vpark vss rppd w=0.5u l=190u
-* clamp: while disabled an lv pmos diode holds VPARK within one VSG of VBIAS1, so that B stays
-* within about 1.3 V of VBIAS1 while VBIAS1 leads VBIAS2 by up to 1.5 V at power-up
-xpkc pks enh vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* clamp: while disabled an hv pmos diode holds VPARK within one VSG of VBIAS1, so that B stays
+* within about 1.4 V of VBIAS1 while VBIAS1 leads VBIAS2 by up to 1.5 V at power-up; at the
+* rails' own range the diode carries almost nothing
+xpkc pkt enh vbias1 vbias1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xpkv pks vbias2 pkt pkt sg13_hv_pmos w=2u l=1.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpkd vpark vpark pks pks sg13_lv_pmos w=10u l=0.13u m=4 as=3p ad=3p ps=20.6u pd=20.6u
 .ends bias

@@ -20,7 +20,7 @@ xreb eb tail vss rppd w=10u l=0.8u
 xmt tail nit vss vss sg13_lv_nmos w=3u l=0.2u m=60 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 * keeper: below a microamp keeps the pair biased when disabled, because the npn's self-heating
 * network stalls the simulator at zero current; any more would pull the parked collectors down
-xmkt tail nk vss vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmkt tail nk vss vss sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * the tail gate rises by half a volt in a fraction of a nanosecond at enable; this capacitor
 * keeps the gate-drain coupling from lifting the pair emitters past what the lv sink allows
 xct tail vss cap_cmim w=25u l=25u
