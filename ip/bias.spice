@@ -20,8 +20,12 @@ xhen1 pc enh e1 vss sg13_hv_nmos w=20u l=0.45u as=6p ad=6p ps=40.6u pd=40.6u
 xdmpi dd en vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xdmni dd en vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmd dd nk dd vss sg13_lv_nmos w=32u l=4u as=9.6p ad=9.6p ps=64.6u pd=64.6u
+* always-on feeds from VBIAS1 for the cascode gates below, a copy of IREF in an hv pmos mirror
+xmfa sfa nk vss vss sg13_lv_nmos w=0.8u l=4u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+xhfa pfa vdd12 sfa vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpfa pfa pfa vbias1 vbias1 sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * branch cascode gate, always on
-xrvn vbias1 vcn vss rppd w=0.5u l=170u
+xpfn vcn pfa vbias1 vbias1 sg13_hv_pmos w=2u l=2u m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * the cascode runs at a few hundred millivolts of VDS and needs about 0.1 V more of VGS than
 * its diode
 xrvno vcn vcnd vss rppd w=0.5u l=19.2u
@@ -45,7 +49,7 @@ xm2c dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xm2d dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xm2e dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xm2f dref nb vss vss sg13_lv_nmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xh2 nbt vcgn dref vss sg13_hv_nmos w=7u l=0.45u m=5 as=2.1p ad=2.1p ps=14.6u pd=14.6u
+xh2 nbt vcgn dref vss sg13_hv_nmos w=10u l=0.45u m=3 as=3p ad=3p ps=20.6u pd=20.6u
 * clamp: while the cascode gate is up and NB still low, the units' drain lifts NB instead of
 * rising past NB plus one threshold
 xmdc dref dref nb vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -67,7 +71,7 @@ xmls4 enh enhb vbias1 vbias1 sg13_hv_pmos w=3u l=0.45u as=0.9p ad=0.9p ps=6.6u p
 
 * HEADER GATE
 * pulled down through 2 kOhm when enabled, so that the loop's second actuator can lift it
-xmhgo hdrg enh vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=4 as=3p ad=3p ps=20.6u pd=20.6u
+xmhgo hdrg enh vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=8 as=3p ad=3p ps=20.6u pd=20.6u
 xmhgd hdrg enh hgr vss sg13_hv_nmos w=10u l=0.45u m=4 as=3p ad=3p ps=20.6u pd=20.6u
 xrhg hgr vss vss rppd w=2u l=15u
 
@@ -99,15 +103,14 @@ xqt1 tc tx vss vss npn13G2 Nx=1
 xqt2 tc tx vss vss npn13G2 Nx=1
 xqt3 tc tx vss vss npn13G2 Nx=1
 xqt4 tc tx vss vss npn13G2 Nx=1
-xhtc tg vdd12 tc vss sg13_hv_nmos w=20u l=0.45u as=6p ad=6p ps=40.6u pd=40.6u
+xhtc tg vcn tc vss sg13_hv_nmos w=20u l=0.45u as=6p ad=6p ps=40.6u pd=40.6u
 xp3 tg pg vbias1 vbias1 sg13_hv_pmos w=20u l=1u m=2 as=6p ad=6p ps=40.6u pd=40.6u
 xctg tg vss cap_cmim w=5u l=5u
 xhtg tg enhb vss vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * NB CASCODE GATE
 * the parking copy of the B target less one VBE plus one VGS, switched by ENH so that it is
-* ready before NB;
-* disabled, it is cut off at both ends
+* ready before NB; disabled, it is cut off at both ends
 xqcg vbias2 refp ecg vss npn13G2 Nx=1
 xpcgn tcgn enhb vbias2 vbias2 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrcgn tcgn vcgn vss rppd w=0.5u l=70u
@@ -132,21 +135,21 @@ xqb4 eout ref eb vss npn13G2 Nx=1
 xrea ea ee vss rppd w=2u l=7.7u
 xreb eb ee vss rppd w=2u l=7.7u
 xmee ee nb vss vss sg13_lv_nmos w=3u l=0.2u m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xmkee ee nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmkee ee nk vss vss sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xpla eaa eaa vbias1 vbias1 sg13_hv_pmos w=20u l=0.6u m=3 as=6p ad=6p ps=40.6u pd=40.6u
 xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=20u l=0.6u m=3 as=6p ad=6p ps=40.6u pd=40.6u
 * until NB is up the mirror carries only the keeper and EAA would sit one small VSG under
 * VBIAS1, which is 1.55 V of VCE on the pair at ff; a few microamps more meanwhile
 xhsa eaa hseqd sa vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhsb sa vdd12 sb vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmsa sb nk vss vss sg13_lv_nmos w=0.3u l=0.2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmsa sb nk vss vss sg13_lv_nmos w=0.15u l=0.2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 * dominant pole
-xcc eout vss cap_cmim w=100u l=100u
+xcc eout vss cap_cmim w=104u l=104u
 
 * PRESET
 * while disabled EOUT is held one VBE above a replica of the tail below its lowest operating
 * point, so that the tail restarts low and B starts above its final level
-xrpre vbias2 vpre vss rppd w=0.5u l=120u
+xrpre vbias2 vpre vss rppd w=0.5u l=160u
 xqpre vpre vpre vfl vss npn13G2 Nx=1
 xmpre vfl vfl vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xhpre eout hseqd vpre vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -158,7 +161,7 @@ xppre eout hseqb vpre vbias1 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u p
 xrfol vbias2 cfol vss rppd w=0.5u l=2u
 xqfol cfol eout fe vss npn13G2 Nx=1
 xmfol fe nb vss vss sg13_lv_nmos w=0.6u l=0.2u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xmkfol fe nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmkfol fe nk vss vss sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * takes up what ENH couples into FE through the pass switch
 xcfe fe vss cap_cmim w=8u l=8u
 * the pass is two switches in series and the hold two in parallel: when EN falls the pass opens
@@ -191,14 +194,14 @@ xqufa vbias2 b1 euf vss npn13G2 Nx=1
 xqufb vbias2 b2 euf vss npn13G2 Nx=1
 xmuk euf nk vss vss sg13_lv_nmos w=2.4u l=4u as=0.72p ad=0.72p ps=5.8u pd=5.8u
 xmub euf nb vss vss sg13_lv_nmos w=3u l=0.2u m=2 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xrvu vbias1 vcd1 vss rppd w=0.5u l=190u
+xpfu vcd1 pfa vbias1 vbias1 sg13_hv_pmos w=2u l=2u m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * the cascodes run at a lower VDS than the diode, so they need about 0.1 V more of VGS
-xrvo vcd1 vud vss rppd w=0.5u l=13u
+xrvo vcd1 vud vss rppd w=0.5u l=12u
 xhud vud vud euf vss sg13_hv_nmos w=0.33u l=0.45u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xccd1 vcd1 vss cap_cmim w=20u l=20u
 * disabled, B can park well above its operating level; the line is then held to one pmos VSG
 * over VDD12, so that the lv sinks under these cascodes stay within their rating
-xhvuc vcd1 enhb vuc vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xpvuc vuc enh vcd1 vcd1 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xpvud vdd12 vdd12 vuc vuc sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
 
 * DAC2 CASCODE BASE

@@ -25,8 +25,8 @@ xmsn sn nb vss vss sg13_lv_nmos w=3u l=0.2u m=40 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 * POWER-DOWN KEEPERS
 * inputs parked at VPARK and microamp sinks from the always-on line keep the followers biased
 * when disabled; the sinks sit below the 100 Ohm, where the enabled level suits an lv device
-xmkp sp nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmkn sn nk vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmkp sp nk vss vss sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmkn sn nk vss vss sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xrkp inp vpark vss rppd w=0.5u l=38u
 xrkn inn vpark vss rppd w=0.5u l=38u
 .ends predrv
