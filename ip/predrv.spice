@@ -13,18 +13,19 @@ xqfp colp inp outp vss npn13G2 Nx=3
 xqfn coln inn outn vss npn13G2 Nx=3
 
 * SINKS
-* 4 mA each under an hv cascode, so that no lv sink sees the parked level of B; 60 Ohm leaves
-* the cascode about 0.5 V
+* 4 mA each under an hv cascode, so that no lv sink sees the parked level of B
+* 60 Ohm leaves the cascode about 0.5 V of VDS
 xrep outp cp vss rppd w=5u l=1.1u
 xren outn cn vss rppd w=5u l=1.1u
-xhcp cp vcg sp vss sg13_hv_nmos w=10u l=0.45u m=13 as=3p ad=3p ps=20.6u pd=20.6u
-xhcn cn vcg sn vss sg13_hv_nmos w=10u l=0.45u m=13 as=3p ad=3p ps=20.6u pd=20.6u
+* gate from the unit cascode line; two fingers round a shared drain halve the junction on B
+xhcp cp vcg sp vss sg13_hv_nmos w=10u l=0.45u ng=2 m=13 as=1.65p ad=0.9p ps=11.6u pd=6u
+xhcn cn vcg sn vss sg13_hv_nmos w=10u l=0.45u ng=2 m=13 as=1.65p ad=0.9p ps=11.6u pd=6u
 xmsp sp nb vss vss sg13_lv_nmos w=3u l=0.2u m=40 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xmsn sn nb vss vss sg13_lv_nmos w=3u l=0.2u m=40 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 
 * POWER-DOWN KEEPERS
 * inputs parked at VPARK and microamp sinks from the always-on line keep the followers biased
-* when disabled; the sinks sit below the 100 Ohm, where the enabled level suits an lv device
+* when disabled, and the sinks sit under the cascodes, where the enabled level suits an lv device
 xmkp sp nk vss vss sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmkn sn nk vss vss sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xrkp inp vpark vss rppd w=0.5u l=38u
