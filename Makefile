@@ -2,6 +2,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/soutx.sim.eye40/spec/eye40/tt
 EYE_PLOT := build/plots/eye40_tt.png
+# parallel ngspice runs of the benches outside CI
+JOBS ?= 2
 OUTSIDE := bench/outside.toml
 CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,res_wcs_hbt_bcs
 CROSSING_BENCHES := blevel lstb bloop idle eye40 stab trim
@@ -77,7 +79,7 @@ check: test bench-inputs rebuilt
 # Outside CI: each block's shortest bench at the crossings, recorded in doc/crossings.rst
 crossings: bench-inputs
 	@mkdir -p build/crossings
-	signoff sim $(OUTSIDE) $(CROSSING_BENCHES) -j 2 --corner $(CROSSING_CASES) --out build/crossings/run \
+	signoff sim $(OUTSIDE) $(CROSSING_BENCHES) -j $(JOBS) --corner $(CROSSING_CASES) --out build/crossings/run \
 		> build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
 		$(PYTHON) -m measure.record crossings --config $(OUTSIDE) --values build/crossings/run/spec/values.csv \
 		--log build/crossings/sim.log --command "make crossings" --out doc/crossings.rst && exit $$status
@@ -87,11 +89,11 @@ crossings: bench-inputs
 powerup-staggered: bench-inputs
 	@mkdir -p build/powerup
 	status=0; \
-	signoff sim $(OUTSIDE) powerup_sequence -j 2 --corner $(POWERUP_CORNERS) $(POWERUP_SUPPORTED) --out build/powerup/supported \
+	signoff sim $(OUTSIDE) powerup_sequence -j $(JOBS) --corner $(POWERUP_CORNERS) $(POWERUP_SUPPORTED) --out build/powerup/supported \
 		> build/powerup/supported.log 2>&1 || status=1; \
-	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner $(POWERUP_CORNERS) $(POWERUP_FAST) --out build/powerup/fast \
+	signoff sim $(OUTSIDE) powerup_staggered -j $(JOBS) --corner $(POWERUP_CORNERS) $(POWERUP_FAST) --out build/powerup/fast \
 		> build/powerup/fast.log 2>&1 || status=1; \
-	signoff sim $(OUTSIDE) powerup_staggered -j 2 --corner $(POWERUP_CORNERS) $(POWERUP_SLOW) --out build/powerup/slow \
+	signoff sim $(OUTSIDE) powerup_staggered -j $(JOBS) --corner $(POWERUP_CORNERS) $(POWERUP_SLOW) --out build/powerup/slow \
 		> build/powerup/slow.log 2>&1 || status=1; \
 	for run in $(POWERUP_RUNS); do cat build/powerup/$$run.log; done; \
 	$(PYTHON) -m measure.record powerup --config $(OUTSIDE) \
@@ -101,7 +103,7 @@ powerup-staggered: bench-inputs
 # Outside CI: the model fitted at each corner, then a PRBS15 period at 40 and 50 Gb/s, recorded in doc/prbs15.rst
 prbs15: bench-inputs
 	@mkdir -p build/prbs15
-	signoff sim $(OUTSIDE) prbs15 -j 2 --corner $(MODEL_CORNERS) --out build/prbs15/run \
+	signoff sim $(OUTSIDE) prbs15 -j $(JOBS) --corner $(MODEL_CORNERS) --out build/prbs15/run \
 		> build/prbs15/sim.log 2>&1; status=$$?; cat build/prbs15/sim.log; \
 		$(PYTHON) -m measure.model_record prbs15 --run build/prbs15/run --log build/prbs15/sim.log \
 		--corners $(MODEL_CORNERS) --command "make prbs15" --out doc/prbs15.rst && exit $$status
@@ -111,7 +113,7 @@ prbs15: bench-inputs
 bondwire: bench-inputs
 	@mkdir -p build/bondwire
 	corners=$$($(PYTHON) -m measure.model_record corners --report $(SIGNOFF_VALUES)) || exit 1; \
-		signoff sim $(OUTSIDE) bondwire -j 2 --corner $$corners --out build/bondwire/run \
+		signoff sim $(OUTSIDE) bondwire -j $(JOBS) --corner $$corners --out build/bondwire/run \
 		> build/bondwire/sim.log 2>&1; status=$$?; cat build/bondwire/sim.log; \
 		$(PYTHON) -m measure.model_record bondwire --run build/bondwire/run --log build/bondwire/sim.log \
 		--corners $$corners --report $(SIGNOFF_VALUES) --command "make bondwire" --out doc/bondwire.rst && exit $$status

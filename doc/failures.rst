@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and fix. Figures are from the
-schematic at tt unless a corner is named.
+Each failure met while building the IP, with its cause and fix. Up to "Mirrors short of headroom at
+ss", figures are from the schematic at tt unless a corner is named. From that note on, which is
+revision 3 of the bias, they come from ``signoff sim signoff/soutx.toml BENCH`` at the corners
+named, on 2026-12-21, with the schematics of inbuf, predrv and bias and the drawn eam_core
+extracted.
 
 Error amplifier with no headroom
 --------------------------------
@@ -370,9 +373,10 @@ The crossing runs put B at -86.9 mV against VBIAS2 - 0.45 V with high-ohmic pass
 and at +4.0 mV with low-ohmic passives and slow npns, outside the -50 to 0 mV window (``make
 crossings``, 2026-12-21). The target is VBIAS2 less half of IREF through an rppd, so its shift moves
 with the resistor corner, which the sign-off corners only ever move together with the transistors.
-Fix: open. A shift set by a ratio of resistors, for example a VBE over one rppd mirrored through
-another, would leave only the VBE's temperature slope, which must then be worked out against Q2's
-window at 0 and 95 C.
+Fix: revision 3 of the bias makes the shift a VBE over one rppd mirrored through an rppd and an
+rsil, so that the resistor corner cancels in the ratio and the rsil share cancels the VBE's
+temperature slope (note "B target that followed mismatch and the resistor corner"). The passive
+crossings then gave -36.2 mV and -19.9 mV (``make crossings``, 2026-12-21).
 
 Model transfer fitted with the wrong sign
 -----------------------------------------
@@ -427,3 +431,103 @@ VBIAS2 starting 1 us after VBIAS1 (at most 0.92 to 1.02 V behind), every npn13G2
 Fix: open. EN may be tied only while VBIAS1 leads by 1 V at most, and is held low
 otherwise. Holding ENH low until VBIAS2 is within about 1 V of VBIAS1 would lift this, but that
 belongs to the enable level shifter, not to the parking level.
+
+Mirrors short of headroom at ss
+-------------------------------
+The core tail, DAC and follower-sink currents ran 13 to 17 % low at the ss corners, and DAC2 ran out
+of trim range (31.8 mV of residual at ss_hot). The 0.3 mA branch mirrored from IREF had its drain at
+0.40 V against its master's 0.67 V at ss_cold, and its pmos diode on VDD12 left no room for a
+cascode. Fix: the master and a 0.6 mA branch of twelve master units are 8 um / 4 um devices, the
+branch sits under an hv cascode whose gate is the master's VGS plus one cascode VGS, and the branch
+feeds a cascoded hv pmos mirror on VBIAS1 (L = 1 um) that drives the NB diode and the B target. The
+four mirror rows then came within -2.1 to +2.7 % and the trim residual within 1.5 mV at every corner
+(``blevel`` and ``trim``).
+
+B target that followed mismatch and the resistor corner
+-------------------------------------------------------
+Half of IREF through an rppd, mirrored by a 0.75 um / 0.2 um device from a 1.5 um / 0.2 um master,
+moved B's target by +99, +64 and -45 mV in three of five mismatch samples at ss_cold with VBIAS1 =
+2.375 V and VBIAS2 = 1.785 V, and by -86.9 mV at a passive crossing. Fix: the target is VBIAS2 less
+a VBE over one rppd mirrored through an rppd and an rsil, plus a share of the mirrored branch
+current through the rppd, so that the resistor corner cancels in the ratio and the rsil share
+cancels the VBE's temperature slope. B's mismatch spread at the rail crossings of ss_cold then had a
+sigma of about 2.9 mV over five samples (``blevel``), and ``b_level_mismatch`` stayed within -28.1
+to -15.0 mV.
+
+Gate charge of the long branch onto NK
+--------------------------------------
+The 0.6 mA branch's devices have 384 um2 of gate. When the branch left triode at EN, their gate-
+drain capacitance moved NK, which only IREF restores, over tens of nanoseconds, and every current
+mirrored from it moved with it (``enable``). Fix: a 32 um / 4 um dummy gate on NK whose source and
+drain an inverter from EN drives the other way.
+
+Units' drain above the lv rating at EN
+--------------------------------------
+With the NB diode under a cascode and NB driven by a follower, the cascode's gate came up before NB,
+and the units' drain rose towards the cascode gate less one threshold while the units were still
+off. Fix: an lv diode from the units' drain to NB, which lifts NB instead.
+
+NB overshoot at enable
+----------------------
+With NB driven by a follower from the cascoded diode's drain, NB overshot its final level by 38 to
+75 mV after EN at every corner, because the follower loop's NB line is far heavier than its high
+node. OUT2 fell to 0.76 V while B2 was still near its start level, and Q2 was 0.81 V forward
+(``stress`` at ff_cold with VBIAS2 = 1.615 V). A capacitor from the high node to ground made it
+worse (105 mV). Fix: 1 pF from the high node to NB, which feeds its steps straight onto the line (12
+mV of overshoot, Q2 0.60 V forward). It costs 1.5 ns of enable time at ss_cold (16.3 ns against 14.8
+ns); 0.73 pF gave 30 mV and 15.8 ns.
+
+NB pulled below ground at disable
+---------------------------------
+With that capacitor in place, the hold that pulls the high node to ground at disable dragged NB to
+-0.21 V, and a DAC switch pmos saw 1.47 V between drain and bulk (``stress``, ff_cold). Fix: the
+high node is first tied to NB by an hv switch on ENHB, so the capacitor discharges into itself, and
+only then held low (1.30 V).
+
+Error pair with eight npns a side
+---------------------------------
+With the error pair's devices split eight a side for matching, some operating points of the
+``blevel`` and ``idle`` runs failed to converge. Four a side at 0.2 mA a side converge at every
+corner and crossing, and ``b_level_mismatch`` is met with them.
+
+Phase margin with the long mirror
+---------------------------------
+The error amplifier's hv pmos mirror grew to three 20 um / 0.6 um devices a side for matching, and
+its pole at the mirror diode took the loop's phase margin below 60 degrees at ff_cold with 2.625 V
+and 1.615 V. Fix: the compensation capacitor grew to 104 um by 104 um (60.7 degrees at that
+crossing, ``lstb``).
+
+Unit cascode line above VDD12 when disabled
+-------------------------------------------
+The unit cascode line (DAC1 cascode, follower-sink cascodes) follows the pair bases, and while
+disabled B parks well above its operating level, so the lv sinks under those cascodes came within
+reach of 1.32 V. Fix: while disabled an hv pmos switch on ENH holds the line to one pmos VSG over
+VDD12.
+
+Predriver sinks under the unit cascode line
+-------------------------------------------
+The follower sinks' cascodes moved to the unit cascode line, so that the sinks' drains sit at the
+tail units' drain level, and grew to 13 devices of 10 um for that density. Their drain junction on B
+took the bandwidth at ss_hot from 18.1 to 16.3 GHz and the eye at ss_hot with 2.375 V and 1.785 V to
+0.612 V. Eight devices gave 0.639 V but left the sinks' drains at 0.24 V and ``mirror_sink`` at -9.0
+%. Fix: each cascode device is drawn as two fingers round a shared drain, which about halves the
+drain junction on B: 17.9 GHz, 0.629 V, and ``mirror_sink`` -1.6 % at ss_hot.
+
+Power-up with the parking clamp gated by VBIAS2
+-----------------------------------------------
+The parking clamp gained an hv pmos whose gate is VBIAS2, so that it acts only when VBIAS1 leads. At
+2 um / 1.5 um it left VPARK 0.78 V under VBIAS1 with VBIAS1 1.5 V ahead, and the error pair saw 1.48
+to 1.57 V of VCE (``powerup_sequence`` sequence 2). Fix: 8 um / 0.45 um, which gave 1.22 to 1.35 V
+at tt, ss_cold and ff_cold. The clamp also acts at the rails' own range once VBIAS1 leads by more
+than a threshold, and B then parks 0.17 V (tt) to 0.41 V (ss_hot with 2.625 V and 1.615 V) above its
+operating level.
+
+Error pair forward after EN
+---------------------------
+The ``stress`` bench found the bias loop's error pair 0.70 V forward 7 ns after EN at ss_hot with
+VBIAS2 = 1.785 V, and Q2 0.60 V forward 8.6 ns after EN at ff_cold with VBIAS2 = 1.615 V. The B
+target's share of the mirrored branch current comes up before its VBE share, so REF runs to about
+1.9 V while the error output is still preset at 1.21 V, and B starts from VBIAS1 less one VBE.
+Enabled and settled, the inbuf pair and its cascodes stay 0.36 to 0.47 V forward, because the two
+junctions of the input stack share about 0.7 V. Fix: open. The ``vcb_forward`` row carries three
+recorded attempts and stands as out of reach.

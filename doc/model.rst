@@ -58,17 +58,17 @@ Agreement
 ---------
 
 The figures below come from ``signoff sim signoff/soutx.toml model --corner tt --samples 0`` and
-the same command at ``ss_hot,ss_cold,ff_cold`` (2026-12-21). The transistor heights are those of the
-schematics of inbuf, predrv and bias with the drawn eam_core extracted. The model heights come from
-the model with the parameters fitted at that corner.
+the same command at ``ss_hot,ss_cold,ff_cold`` (2026-12-21, on revision 3 of the bias). The
+transistor heights are those of the schematics of inbuf, predrv and bias with the drawn eam_core
+extracted. The model heights come from the model with the parameters fitted at that corner.
 
 =========  ===========  ===========  ========  =========  =========  ========  ======
 corner     model eye    transistors  error     gm         itail      fn        q
 =========  ===========  ===========  ========  =========  =========  ========  ======
-tt         0.741 V      0.772 V      4.05 %    215 mA/V   9.09 mA    57.1 GHz  0.72
-ss_hot     0.676 V      0.647 V      4.49 %    149 mA/V   8.50 mA    44.5 GHz  0.61
-ss_cold    0.686 V      0.681 V      0.73 %    180 mA/V   8.16 mA    50.3 GHz  0.63
-ff_cold    0.845 V      0.804 V      5.12 %    294 mA/V   9.98 mA    67.2 GHz  0.92
+tt         0.763 V      0.796 V      4.08 %    220 mA/V   9.37 mA    54.0 GHz  0.69
+ss_hot     0.723 V      0.689 V      4.90 %    159 mA/V   9.25 mA    41.8 GHz  0.59
+ss_cold    0.777 V      0.768 V      1.27 %    198 mA/V   9.34 mA    46.6 GHz  0.62
+ff_cold    0.793 V      0.758 V      4.65 %    279 mA/V   9.34 mA    64.8 GHz  0.85
 =========  ===========  ===========  ========  =========  =========  ========  ======
 
 The sign-off judges the typical corner alone. The other corners were run to see that every fit
@@ -81,10 +81,12 @@ transistors' rather than equal to it.
 The model fault
 ---------------
 
-The planted fault ``tests/faults/nb_diode_six_units.patch`` draws the NB diode in the bias block
-with six tail units in place of three, which halves every current mirrored from NB. With it the
-model bench at tt (``signoff sim signoff/soutx.toml powerup model --corner tt --samples 0`` on a
-patched copy, 2026-12-21) fitted ``itail`` at 4.83 mA against 9.09 mA, ``lsb2`` at 0.215 mA
-against 0.354 mA, and a model eye of 0.400 V against 0.417 V for the transistors. The junction step
-after power-up fell to 0.433 V, below the 0.6 V bound of the ``startup`` row, which is the row that
-the sign-off's ``[[fault]]`` entry expects to fail.
+The planted fault ``tests/faults/nb_diode_twelve_units.patch`` draws one unit of the NB diode in
+the bias block with m=7, so that the diode has twelve tail units in place of six, which halves
+every current mirrored from NB. On a patched copy, the model bench at tt (``signoff sim
+signoff/soutx.toml model --corner tt``, 2026-12-21, schematic) fitted ``itail`` at 4.87 mA against
+9.38 mA, ``lsb2`` at 0.223 mA against 0.413 mA, and a model eye of 0.400 V against 0.421 V for the
+transistors (5.12 % apart). The power-up bench on the same copy (``signoff sim signoff/soutx.toml
+powerup``, 2026-12-21, schematic) gave a junction step after power-up of 0.40 to 0.47 V at the four
+corners, below the 0.6 V bound of the ``startup`` row, which is the row that the sign-off's
+``[[fault]]`` entry expects to fail.

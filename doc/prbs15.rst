@@ -24,20 +24,20 @@ that corner.
 Results
 -------
 
-The lowest eye heights are 0.675 V at 40 Gb/s (ss_hot) and 0.587 V at 50 Gb/s (ss_hot), and none of
+The lowest eye heights are 0.722 V at 40 Gb/s (ss_hot) and 0.618 V at 50 Gb/s (ss_hot), and none of
 the 8 eyes has a bit error.
 
 =======  ====  ==========  ==========  ======  ======
 corner   Gb/s  height (V)  width (UI)  errors  status
 =======  ====  ==========  ==========  ======  ======
-tt       40    0.7391      0.9922      0       ok    
-tt       50    0.7375      0.9828      0       ok    
-ss_hot   40    0.6748      0.9815      0       ok    
-ss_hot   50    0.5871      0.9688      0       ok    
-ss_cold  40    0.6859      0.9854      0       ok    
-ss_cold  50    0.6108      0.9761      0       ok    
-ff_cold  40    0.8455      0.9893      0       ok    
-ff_cold  50    0.8497      0.9843      0       ok    
+tt       40    0.7624      0.9884      0       ok    
+tt       50    0.7355      0.979       0       ok    
+ss_hot   40    0.7219      0.976       0       ok    
+ss_hot   50    0.6175      0.9612      0       ok    
+ss_cold  40    0.7762      0.9801      0       ok    
+ss_cold  50    0.6837      0.969       0       ok    
+ff_cold  40    0.7931      0.9884      0       ok    
+ff_cold  50    0.7981      0.9842      0       ok    
 =======  ====  ==========  ==========  ======  ======
 
 The height is the worst of some 32,800 sampled bits, so it follows the simulator's time step.
@@ -52,10 +52,10 @@ the model.
 =======  ====  =======  =======  =====
 corner   fit   40 Gb/s  50 Gb/s  total
 =======  ====  =======  =======  =====
-tt       45.7  38.7     35.1     120  
-ss_hot   42.5  35.4     32.4     110  
-ss_cold  36.7  29.9     27.4     94   
-ff_cold  36.5  36.4     30.4     103  
+tt       21.5  13.4     13.3     48.3 
+ss_hot   22.5  12.6     10.4     45.5 
+ss_cold  23.1  12.6     11.5     47.2 
+ff_cold  27.9  15.2     13.4     56.6 
 =======  ====  =======  =======  =====
 
 Failures

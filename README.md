@@ -36,7 +36,7 @@ reports and the records of the runs outside CI.
 | predrv | `ip/predrv.spice` | two npn followers (Nx=3) with bypassed 70 Ohm collector resistors and 4 mA sinks under hv cascodes |
 | eam_core | `ip/eam_core.spice`, `layout/eam_core.py` | Q1/Q2 (Nx=8) on a 9 mA lv nmos tail, cascode over Q1, 50 Ohm rppd loads, neutralization (14 fF), the two DAC sinks; drawn, 57.6 um by 53.7 um |
 | dac4 | `ip/dac4.spice` | 4-bit binary sink of 0.1 mA lv units switched at their gates, and the DAC sinks dacsink1 (hv nmos cascode) and dacsink2 (npn cascode, Nx=2) with their keepers |
-| bias | `ip/bias.spice` | master diode, NB line, EN level shifter, header timing, cascode and DAC bases, B-level loop, VCI, parking |
+| bias | `ip/bias.spice` | long-L master and 0.6 mA branch, cascoded hv pmos mirror on VBIAS1, NB diode under a cascode with a follower onto the NB line, EN level shifter, header timing, B target and B-level loop, cascode and DAC bases, VCI, parking |
 | soutx | `ip/soutx.spice` | top level with coils and estimated wire loads between the blocks |
 
 ## Pins
@@ -47,7 +47,7 @@ reports and the records of the runs outside CI.
 | OUT1, OUT2 | out | 2.14 V and 1.41 V mean at tt | OUT1 to the EAM cathode, OUT2 to the anode, each through a 200 pH bondwire into 50 fF of pad and ESD |
 | EN | in | 1.2 V CMOS | high: enabled; at power-up held low until every rail is in range, or tied to VDD12 while VBIAS1 leads VBIAS2 by 1 V at most |
 | T1_3..T1_0, T2_3..T2_0 | in | 1.2 V CMOS | binary trims of DAC1 (LSB 0.1 mA) and DAC2 (LSB 0.4 mA); mid code 8 |
-| IREF | in | 0.55 to 0.67 V over the corners | 50 uA sourced into the pin from VDD12, enabled or not |
+| IREF | in | 0.52 to 0.65 V over the corners | 50 uA sourced into the pin from VDD12, enabled or not |
 | VBIAS1 | supply | 2.5 V | 2.375 to 2.625 V; at power-up 0 to 1.5 V above VBIAS2 at every instant, in ramps of 10 us or slower |
 | VBIAS2 | supply | 1.7 V | 1.615 to 1.785 V, independently of VBIAS1 |
 | VDD12 | supply | 1.2 V | 1.14 to 1.26 V; VDD12 and IREF may come up at any time |
@@ -62,34 +62,43 @@ ramp together with VBIAS1 never behind, in ramps of 10 us or slower. VDD12 and I
 any time. EN is held low until every rail is in range, or tied to VDD12 if VBIAS1 never leads by
 more than 1 V. The sign-off's `powerup_sequence` bench ramps the rails in 10 us, together with EN
 low and then rising, together with EN tied, and with VBIAS1 1.5 V ahead and EN low. At the four
-corners every npn13G2 stays within 1.377 V of VCE (ss_cold, EN tied, the bias block's tail
-follower), every lv MOS within 1.274 V (ff_cold), and no current flows forward through the EAM
-(`signoff sim signoff/soutx.toml powerup_sequence`, 2026-12-21, on the drawn core). While
-disabled, an lv pmos diode holds the parking level within one VSG of VBIAS1, so that B follows
-VBIAS1 when it leads. Without it, VBIAS1 1.5 V ahead took the predriver followers, Q1 and the
-error pair to 1.70 to 1.86 V.
+corners every npn13G2 stays within 1.302 V of VCE (ss_cold, Q1 at the end of VBIAS1's ramp with
+VBIAS1 1.5 V ahead), every lv MOS within 1.297 V (ff_cold, a DAC2 switch at EN after that
+sequence), and no current flows forward through the EAM (`signoff sim signoff/soutx.toml
+powerup_sequence`, 2026-12-21, schematics with the drawn core extracted). While disabled, and once
+VBIAS1 leads VBIAS2 by more than a threshold, an lv pmos diode holds the parking level within two
+VSG of VBIAS1, so that B follows VBIAS1 when it leads. An hv pmos whose gate is VBIAS2 switches
+that clamp, so at the rails' own range it acts only where VBIAS1 leads most, and B then parks
+0.17 V (tt) to 0.41 V (ss_hot, 2.625 V and 1.615 V) above its operating level. Without the clamp,
+VBIAS1 1.5 V ahead took the predriver followers, Q1 and the error pair to 1.70 to 1.86 V.
 
-`make powerup-staggered` (2026-12-21, at tt, ss_cold and ff_cold on the drawn core) records what
-lies outside. VBIAS2 ahead of VBIAS1 forward-biases the EAM through the loads, with up to 6.9 mA
-when VBIAS2 is up first, at either ramp speed. With EN low, VBIAS1 up to about 2 V ahead stays
-within 1.47 V of VCE, but VBIAS1 up before VBIAS2 starts reaches 1.62 V at ff_cold. With EN tied,
-a lead of 1.08 to 1.20 V already gives 1.50 to 2.20 V, because the IP is enabled with VBIAS2 low,
-the B-level loop opens the header to pull B down to its low target, and B falls to 0 V. Ramps of
-100 ns reach 1.61 to 1.79 V even with the rails together. The record is `doc/powerup.rst`.
+`make powerup-staggered` (2026-12-21, at tt, ss_cold and ff_cold, schematics with the drawn core
+extracted) records what lies outside. VBIAS2 ahead of VBIAS1 forward-biases the EAM through the
+loads, with up to 6.9 mA when VBIAS2 is up first, at either ramp speed. With EN low and 10 us
+ramps, VBIAS1 up to about 2 V ahead stays within 1.43 V of VCE, but VBIAS1 up before VBIAS2 starts
+reaches 1.45 V at ss_cold, 1.56 V at tt and 1.69 V at ff_cold. With EN tied, a lead of 1.1 to
+1.2 V already gives 1.81 to 2.30 V, because the IP is enabled with VBIAS2 low, the B-level loop
+opens the header to pull B down to its low target, and B falls to 0 V. Ramps of 100 ns with the
+rails together reach 1.93 to 2.11 V with EN low, and stay within 1.46 V with EN tied. The record
+is `doc/powerup.rst`.
 
 The DACs restore the junction's mean reverse bias at 2 mA of photocurrent to its value with no
-photocurrent and both DACs at code 0. The `trim` bench finds the codes at each corner:
+photocurrent and both DACs at code 0. The `trim` bench finds the codes at each corner (`.ci/run`
+on 2026-12-21, schematics with the drawn core extracted):
 
 | corner | T1 | T2 | residual |
 |---|---|---|---|
-| tt | 1 | 15 | 0.86 mV |
-| ss_hot | 0 | 15 | 31.8 mV (DAC2 out of range) |
-| ss_cold | 0 | 15 | 27.5 mV (DAC2 out of range) |
-| ff_cold | 6 | 15 | 0.23 mV |
+| tt | 3 | 14 | 0.15 mV |
+| ss_hot | 3 | 15 | 1.48 mV |
+| ss_cold | 0 | 13 | 0.13 mV |
+| ff_cold | 6 | 15 | 0.26 mV |
 
-Q2 keeps its collector-base junction within 0.3 V of forward bias over the whole T2 range from 0
-to 15 (0.19 to 0.24 V forward at T2 = 15 with 2 mA of photocurrent, in the stress runs of the
-schematic).
+Over the T2 range from 0 to 15, Q2's collector-base junction is most forward at T2 = 15 with 2 mA
+of photocurrent: 0.23 to 0.31 V in the eight stress runs, and 0.312 V at ss_cold with VBIAS2 =
+1.615 V, just past the 0.3 V of `vcb_forward`. We read these from B2 and OUT2 between 40 and 49.4
+ns of the `stress` runs of the final `.ci/run` (2026-12-21, schematics with the drawn core
+extracted). The trim search picks T2 = 13 at that corner (the table above), and we have not run
+the stress sequence at that code.
 
 ## Results
 
@@ -103,51 +112,62 @@ The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| eye height, 40 Gb/s, 2 mA photocurrent | >= 0.6 V | 0.647 V (0.772 V at tt) | ss_hot | met |
-| eye height, 5 mismatch samples | >= 0.6 V | 0.726 V | tt, sample 5 | met |
-| eye width, 40 Gb/s | >= 0.6 UI | 0.921 UI | ss_hot | met |
-| junction drift over 31 identical bits | <= 20 mV | 3.98 mV | ff_cold | met |
-| peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.493 V | ff_cold, VBIAS2 = 1.615 V | met |
-| total power | <= 110 mW | 64.2 mW | tt | met |
-| disabled current at 95 C | <= 200 uA | 182 uA | ff_cold | met |
-| enable to a settled eye | <= 20 ns | 14.8 ns | ss_cold | met |
+| eye height, 40 Gb/s, 2 mA photocurrent | >= 0.6 V | 0.689 V (0.796 V at tt) | ss_hot | met |
+| eye height, 5 mismatch samples | >= 0.6 V | 0.771 V | tt, sample 2 | met |
+| eye width, 40 Gb/s | >= 0.6 UI | 0.929 UI | ss_hot | met |
+| junction drift over 31 identical bits | <= 20 mV | 4.44 mV | tt | met |
+| peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.460 V | ff_cold, VBIAS2 = 1.615 V | met |
+| total power | <= 110 mW | 69.4 mW | tt | met |
+| disabled current at 95 C | <= 200 uA | 181 uA | ff_cold | met |
+| enable to a settled eye | <= 20 ns | 16.3 ns | ss_cold | met |
 | bit errors at tt / every corner | 0 | 0 | all | met |
-| ringing 1 to 3 ns after a kick | <= 5 mV | 0.0045 mV | ff_cold | met |
-| B-level loop overshoot | <= 20 % | 1.45 % | ff_cold | met |
-| junction step after power-up | >= 0.6 V | 0.790 V | ss_cold | met |
-| model eye height against the transistors' | <= 10 % | 4.05 % (model 0.741 V, transistors 0.772 V) | tt | met |
-| bandwidth (stretch) | >= 30 GHz | 18.1 GHz (27.0 GHz at tt, 19.7 at ss_cold, 67.8 at ff_cold) | ss_hot | missed, printed only |
-| eye width at 50 Gb/s (stretch) | >= 0.5 UI | 0.875 UI | ss_hot | met |
+| ringing 1 to 3 ns after a kick | <= 5 mV | 0.0034 mV | ss_cold | met |
+| B-level loop overshoot | <= 20 % | 0.81 % | ff_cold | met |
+| junction step after power-up | >= 0.6 V | 0.785 V | ff_cold | met |
+| model eye height against the transistors' | <= 10 % | 4.08 % (model 0.763 V, transistors 0.796 V) | tt | met |
+| bandwidth (stretch) | >= 30 GHz | 17.9 GHz (26.0 GHz at tt, 20.0 at ss_cold, 65.3 at ff_cold) | ss_hot | missed, printed only |
+| eye width at 50 Gb/s (stretch) | >= 0.5 UI | 0.885 UI | ss_hot | met |
 
 The project's own rows (rail crossings given as VBIAS1 / VBIAS2):
 
 | row | bound | worst figure | where | status |
 |---|---|---|---|---|
-| eye height at the four rail crossings | >= 0.6 V | 0.600 V | ss_cold, 2.375 V / 1.785 V | met, by 0.2 mV |
+| eye height at the four rail crossings | >= 0.6 V | 0.629 V | ss_hot, 2.375 V / 1.785 V | met |
 | bit errors at the four rail crossings | 0 | 0 | all | met |
-| B level against VBIAS2 - 0.45 V at the rail crossings | -50 to 0 mV | -44.7 mV | ff_cold, 2.625 V / 1.785 V | met |
-| B-level loop DC gain, phase and gain margin | >= 25 dB, 60 deg, 10 dB | 47.3 dB, 61.6 deg, 22.6 dB | ss_cold low crossing; ff_cold 2.625 V / 1.615 V | met |
-| lowest B after EN below its final level | <= 50 mV | 11.3 mV | ss_hot | met |
-| ringing 20 to 30 ns after a common-mode step | <= 5 mV | 0.060 mV | ss_cold | met |
-| core tail, DAC1, DAC2 and sink currents | within 5 % | -13.0, -14.8, -16.9, -16.8 % | ss corners | missed (pending) |
+| eye height, 5 mismatch samples at the low crossing | >= 0.6 V | 0.636 V | ss_cold, 2.375 V / 1.785 V, sample 2 | met |
+| bit errors, 5 mismatch samples at the low crossing | 0 | 0 | ss_cold, 2.375 V / 1.785 V | met |
+| B level against VBIAS2 - 0.45 V at the rail crossings | -50 to 0 mV | -37.3 mV | ss_hot, 2.625 V / 1.785 V | met |
+| B level, 5 mismatch samples at the rail crossings of ss_cold and ff_cold | -50 to 0 mV | -28.1 mV | ss_cold, 2.625 V / 1.785 V, sample 5 | met |
+| B-level loop DC gain, phase and gain margin | >= 25 dB, 60 deg, 10 dB | 50.1 dB, 60.7 deg, 20.0 dB | ss_cold low crossing; ff_cold 2.625 V / 1.615 V | met |
+| lowest B after EN below its final level | <= 50 mV | 24.4 mV | ss_cold | met |
+| ringing 20 to 30 ns after a common-mode step | <= 5 mV | 0.081 mV | ss_cold | met |
+| core tail, DAC1, DAC2 and sink currents | within 5 % | -2.03, -2.07, -2.32 and -1.61 % (DAC2 +2.73 % at ff_cold) | ss_hot | met |
 | capacitance DAC1 and DAC2 add to their outputs | <= 10 fF | 8.03 and 8.49 fF | ff_cold, ss_hot | met |
-| junction bias left after the trim search | <= 10 mV | 31.8 mV | ss_hot | missed (pending) |
-| forward VCB of any npn13G2 in the stress sequence | <= 0.3 V | 0.470 V | ff_cold, VBIAS2 = 1.615 V | missed (pending) |
-| voltage across any lv MOS in the stress sequence | <= 1.32 V | 1.334 V | ss_hot, VBIAS2 = 1.785 V | missed (pending) |
-| VCE of any npn13G2, disabled, 95 C, 0 and 2 mA | <= 1.5 V | 1.328 V | ff_cold | met |
-| voltage across any lv MOS, disabled, 95 C, 0 and 2 mA | <= 1.32 V | 1.269 V | ff_cold | met |
+| junction bias left after the trim search | <= 10 mV | 1.48 mV | ss_hot | met |
+| forward VCB of any npn13G2 in the stress sequence | <= 0.3 V | 0.703 V | ss_hot, VBIAS2 = 1.785 V | out of reach (pending) |
+| voltage across any lv MOS in the stress sequence | <= 1.32 V | 1.312 V | ss_hot, VBIAS2 = 1.785 V | met |
+| VCE of any npn13G2, disabled, 95 C, 0 and 2 mA | <= 1.5 V | 1.214 V | ff_cold | met |
+| voltage across any lv MOS, disabled, 95 C, 0 and 2 mA | <= 1.32 V | 1.26 V | ff_cold | met |
+| VCE of any npn13G2 in the supported power-up | <= 1.5 V | 1.302 V | ss_cold, VBIAS1 1.5 V ahead | met |
+| voltage across any lv MOS in the supported power-up | <= 1.32 V | 1.297 V | ff_cold, VBIAS1 1.5 V ahead | met |
+| forward current of the EAM in the supported power-up | <= 1 mA | none | all | met |
+
+`vcb_forward` is out of reach by analysis and three recorded attempts (`doc/records/vcb_forward/`).
+Enabled and settled, the inbuf pair and its cascodes are 0.36 to 0.47 V forward at every corner,
+because the two junctions of the input stack share about 0.7 V between VCI and the buffer's low
+output. Its worst figure is an EN-edge excursion: the B target's mirrored IREF share comes up
+before its VBE share, and the loop's error pair is forward for a few nanoseconds.
 
 `signoff run signoff/eam_core.toml` signs the drawn core off on its own: zero DRC errors, an LVS
 match, and the eye height of the extracted core driven by a bench source that stands for the
-predriver (0.674 V at ss_hot, the worst corner, and 0.784 V at tt). It ends in SIGNOFF PASS.
+predriver (0.732 V at ss_hot, the worst corner, and 0.817 V at tt). It ends in SIGNOFF PASS.
 
-Outside CI, `make crossings` (2026-12-21, on the drawn core) ran each block's shortest bench at
-five crossings of process, rails, temperature and passives, recorded in `doc/crossings.rst`. Every
-eye held (0.600 V worst, ss at 0 C with VBIAS1 low and VBIAS2 high) with no bit error, and the
-loop kept 47 dB of gain and 74 degrees of phase margin or more. B left its window at the passive
-crossings (-86.9 mV with high-ohmic passives against fast npns), because the target's shift
-follows the resistor corner. That case and the mirror and trim misses there are listed in
-`signoff/pending`.
+Outside CI, `make crossings` (2026-12-21, schematics with the drawn core extracted) ran each
+block's shortest bench at five crossings of process, rails, temperature and passives, recorded in
+`doc/crossings.rst`. Every eye held (0.664 V worst, ss at 0 C with VBIAS1 low and VBIAS2 high) with
+no bit error, and the loop kept 50 dB of gain and 74 degrees of phase margin or more. B stayed
+within -36.2 to -19.8 mV of VBIAS2 - 0.45 V, the passive crossings included, the core tail and
+DAC2 currents within -2.5 to +4.4 %, and the trim residual within 2.2 mV.
 
 `make prbs15` and `make bondwire` (2026-12-21, outside CI) ran the Verilog-A model on one whole
 PRBS15 period, with its parameters fitted at each corner from the schematic of inbuf, predrv and
@@ -159,9 +179,10 @@ and it does not fall steadily with the inductance (note "Bondwire sweep"). The s
 four corners, because no sign-off report was at hand to name the worst one.
 
 The planted faults are caught: the buffer outputs crossed at the predriver by the bit-error row at
-tt, the NB diode drawn with six tail units in place of three by the power-up row (0.416 V of
-junction step at ss_cold, where the model's fitted tail current falls from 9.09 to 4.83 mA at tt,
-as `doc/model.rst` records), and the neutralization capacitor landing on B1 by LVS.
+tt, one unit of the NB diode drawn with m=7, which gives twelve tail units in place of six, by the
+power-up row (0.40 to 0.47 V of junction step at the four corners, where the model's fitted tail
+current falls from 9.37 to 4.87 mA at tt, as `doc/model.rst` records), and the neutralization
+capacitor landing on B1 by LVS.
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-21, the commit before this text) passed
 281 tests, ended both sign-offs as above and wrote the datasheet into `build/datasheet/` (equal to
@@ -184,19 +205,34 @@ schematics, eam_core extracted):
 
 ## Design notes
 
-- The B-level loop holds the pair-base common mode B at VBIAS2 - 0.475 V, half of IREF through an
-  rppd hanging from VBIAS2, so the target follows VBIAS2 with a slope of 1. A degenerated npn
-  error pair with an hv pmos mirror drives the inbuf tail through a follower (1.8 to 7.7 mA).
-  Past about 6 mA of tail, a 1/30 replica of the tail turns on a pmos that raises the header's
-  resistance, so the two actuators act in sequence. There is no current limiter in the loop.
+- Every current comes from IREF through a master diode and a 0.6 mA branch of twelve master units,
+  both 8 um / 4 um lv nmos for matching. The branch sits under an hv cascode and feeds a cascoded
+  hv pmos mirror on VBIAS1 (L = 1 um), whose outputs drive the NB diode and the B target. VDD12
+  has no room for a cascoded mirror at ss, and VBIAS1 has about 1.2 V for it. The NB diode is six
+  tail units under an hv cascode that holds their drain at the pair emitters' level, and an hv
+  follower drives the heavy NB line from the cascode's drain. A 1 pF capacitor from the
+  follower's gate to NB damps that loop at EN, and at disable the gate is tied to NB before it is
+  held low, so that the capacitor cannot pull NB below ground. The tail, DAC and sink currents
+  come within -2.3 to +2.7 % of their design values at every corner.
+- The B-level loop holds the pair-base common mode B at a target REF = VBIAS2 - VBE/R1 (Rtop +
+  Rsil) + IP Rtop, where R1 and Rtop are rppd, Rsil is an rsil and IP is a mirrored copy of the
+  branch current. The target follows VBIAS2 with a slope of 1, the ratio of rppd cancels their
+  sheet corner, the rsil share cancels the VBE's temperature slope, and IP cancels what is left of
+  the resistor corner. An error pair of four npns a side with a long hv pmos mirror drives the
+  inbuf tail through a follower. Past about 6 mA of tail, a 1/30 replica of the tail turns on a
+  pmos that raises the header's resistance, so the two actuators act in sequence. There is no
+  current limiter in the loop.
 - While disabled, the error amplifier's output is held below its lowest operating point, and a
   replica of the header gate's timing releases NB and the inbuf tail once the header conducts.
-  B therefore restarts above its final level and never falls more than 23 mV below it after EN.
+  B therefore restarts above its final level and never falls more than 25 mV below it after EN.
 - When disabled, the follower bases are parked at VPARK, a copy of the B target one VBE up, and
-  microamp keepers from the always-on NK line hold every emitter node. An lv pmos diode holds
-  VPARK within one VSG of VBIAS1, so B parks up to 0.25 V above its operating level and stays
-  within about 1.3 V of VBIAS1 while VBIAS1 leads VBIAS2 at power-up. The follower sinks sit
-  under hv cascodes.
+  microamp keepers from the always-on NK line hold every emitter node. The parking clamp of
+  "Power-up and trim" holds VPARK within two VSG of VBIAS1 once VBIAS1 leads, so B parks 0.17 to
+  0.41 V above its operating level. The follower sinks sit under hv cascodes whose gate line
+  follows the pair bases, and while disabled an hv pmos holds that line to one pmos VSG over
+  VDD12.
+- The Q1 cascode base sits midway between VBIAS1 and VBIAS2, so that Q1 and its cascode share the
+  forward bias at any rail difference.
 - VCI, the inbuf cascode base, is a diode over a node 0.2 V below VBIAS2, clamped a few tens of
   millivolts below VBIAS1 at the low rail crossing. When disabled it is one microamp VBE above
   VBIAS2.
@@ -241,7 +277,8 @@ the core's schematic). It prints every figure and leaves the decks, logs and wav
 `build/signoff/soutx.sim.BENCH/spec/`. The stress benches save the core's inner nets under their
 extracted names, so they need the drawn core.
 
-Other targets:
+Other targets (those outside CI run `JOBS` ngspice runs at once, 2 unless set, as in
+`make crossings JOBS=3`):
 
 | target | what it does |
 |---|---|
