@@ -266,7 +266,7 @@ of the built IP" below.
      - medium
      - The case files are committed under names that are not ignored, the tests assert the error each must give, and a known-answer case catches each of the five changes.
      - ``tests/``
-     - fixed: each change was tried by hand on a scratch copy and made a new test fail
+     - fixed: each change was applied to a scratch copy and made a new test fail
    * - R10
      - The documents disagreed with the netlists: the pair's Nx, four values of the parking level,
        the VCE an npn would see on DAC1, and the inbuf current a side. Project files cited a plan
@@ -439,7 +439,8 @@ mismatch samples (2026-12-21, the drawn core extracted), unless it names another
      - ``stress`` and ``enable`` shortened to the events they need, short benches for rows that
        need no PRBS eye, and a budget of 120 CPU-minutes.
      - the README's recorded time of ``.ci/run`` on a clean clone
-     - CI_TIME_STATUS
+     - fixed: 13 minutes 49 seconds of wall time and 74 CPU-minutes on a clean clone with 8
+       cores (2026-12-21)
 
 Review of revision 3
 --------------------

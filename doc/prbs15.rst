@@ -41,7 +41,7 @@ ff_cold  50    0.7981      0.9842      0       ok
 =======  ====  ==========  ==========  ======  ======
 
 The height is the worst of some 32,800 sampled bits, so it follows the simulator's time step.
-Halving the step moved it by 4 mV at tt and 40 Gb/s in a run by hand on 2026-12-21.
+Halving the step moved it by 4 mV at tt and 40 Gb/s in a separate run on 2026-12-21.
 
 CPU time
 --------

@@ -385,7 +385,7 @@ def document(bench, corners, command, date, choice=""):
         lines += [paragraph(summary), ""]
     lines += [record.table(headings, [[cell if cell != "" else "none" for cell in line] for line in results]), "",
               paragraph("The height is the worst of some 32,800 sampled bits, so it follows the simulator's time "
-                        "step. Halving the step moved it by 4 mV at tt and 40 Gb/s in a run by hand on 2026-12-21."), ""]
+                        "step. Halving the step moved it by 4 mV at tt and 40 Gb/s in a separate run on 2026-12-21."), ""]
 
     keys = [key_of(bench, rate, bondwire) for rate, bondwire in model_runs.STEPS[bench]]
     cpu = []

@@ -170,13 +170,13 @@ within -36.2 to -19.8 mV of VBIAS2 - 0.45 V, the passive crossings included, the
 DAC2 currents within -2.5 to +4.4 %, and the trim residual within 2.2 mV.
 
 `make prbs15` and `make bondwire` (2026-12-21, outside CI) ran the Verilog-A model on one whole
-PRBS15 period, with its parameters fitted at each corner from the schematic of inbuf, predrv and
+PRBS15 period, with its parameters fitted at each corner from the schematics of inbuf, predrv and
 bias and the extracted eam_core. These figures come from the model, not from the transistors. The
-lowest eye was 0.675 V high at 40 Gb/s and 0.587 V at 50 Gb/s, both at ss_hot, and no eye had a
+lowest eye was 0.722 V high at 40 Gb/s and 0.618 V at 50 Gb/s, both at ss_hot, and no eye had a
 bit error (note "PRBS15 eyes of the model"). With bondwires from 100 to 300 pH at 40 Gb/s, the
-height stayed between 0.661 V (ss_hot, 250 pH) and 0.847 V (ff_cold, 250 pH) without a bit error,
-and it does not fall steadily with the inductance (note "Bondwire sweep"). The sweep ran at all
-four corners, because no sign-off report was at hand to name the worst one.
+height stayed between 0.762 and 0.855 V at tt and between 0.710 and 0.732 V at ss_hot, the worst
+eye corner of the final `.ci/run`, without a bit error, and it does not fall steadily with the
+inductance (note "Bondwire sweep").
 
 The planted faults are caught: the buffer outputs crossed at the predriver by the bit-error row at
 tt, one unit of the NB diode drawn with m=7, which gives twelve tail units in place of six, by the
@@ -185,15 +185,14 @@ current falls from 9.37 to 4.87 mA at tt, as `doc/model.rst` records), and the n
 capacitor landing on B1 by LVS.
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-21, the commit before this text) passed
-281 tests, ended both sign-offs as above and wrote the datasheet into `build/datasheet/` (equal to
-the committed `doc/datasheet.rst`) in 16 minutes 23 seconds of wall time on 8 cores and 101
-minutes of CPU time (99 min 54 s user, 41 s system). Two earlier clean-clone runs of the same
-circuit took 14 minutes 24 seconds (87 CPU-minutes) and 15 minutes 7 seconds (91 CPU-minutes), with
-the same figures. A 2-core machine needs about 45 to 55 minutes. The eye rows
-at the sixteen rail crossings and the stress and enable runs on the drawn core take most of it, so
-the sign-off is over the hour of CPU time that we aim for. The model bench takes about 2 minutes
-of CPU time at tt, and the second planted fault reruns the power-up bench at the four corners in
-about one minute of wall time.
+360 tests, ended `signoff run signoff/eam_core.toml` in SIGNOFF PASS and `signoff run
+signoff/soutx.toml` in SIGNOFF OPEN, with `vcb_forward` as its one open row, and wrote the datasheet
+into `build/datasheet/`. It took 13 minutes 49 seconds of wall time on 8 cores and 74 minutes of
+CPU time (73 min 59 s user, 19 s system), within the 120 CPU-minutes that we allow. By that CPU
+time, a 2-core machine would need about 40 minutes. The soutx spec check took 521 s of that wall time, and the two
+planted faults 41 s. That clone had no lock beside it, so its lock check was not applicable; the
+project's CI compares the lock. The committed `doc/datasheet.rst` was written by `make datasheet`
+from that run's reports, after `make bondwire` had been run again on them.
 
 The 40 Gb/s eye across the junction at tt with 2 mA of photocurrent, as `make datasheet` drew it
 from the reports of `signoff run signoff/soutx.toml` on 2026-12-21 (inbuf, predrv and bias as
