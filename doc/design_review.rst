@@ -205,7 +205,10 @@ of the built IP" below.
        limiter held the inbuf tail at 4.7 mA where about 10 mA was needed (B +233 mV at ss_hot
        with 2.625 V and 1.615 V).
      - high
-     - A degenerated npn error pair with an hv pmos mirror drives the inbuf tail first, then a 1/30 replica of the tail lifts the header gate past about 6 mA, with no limiter. The target was VBIAS2 - 0.475 V, half of IREF through an rppd hanging from VBIAS2, and since revision 3 is VBIAS2 less a VBE over one rppd mirrored through an rppd and an rsil.
+     - A degenerated npn error pair with an hv pmos mirror drives the inbuf tail first, then a
+       1/30 replica of the tail lifts the header gate past about 6 mA, with no limiter. The target
+       was VBIAS2 - 0.475 V, half of IREF through an rppd hanging from VBIAS2, and since revision
+       3 is VBIAS2 less a VBE over one rppd mirrored through an rppd and an rsil.
      - own rows ``b_level`` (-50 to 0 mV at the four rail crossings of every corner) and
        ``loop_gain``, ``loop_phase_margin``, ``loop_gain_margin`` (``lstb``)
      - fixed: B -37.3 to -18.9 mV, loop gain 50.1 dB or more, phase margin 60.7 degrees or more,

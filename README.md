@@ -184,15 +184,15 @@ power-up row (0.40 to 0.47 V of junction step at the four corners, where the mod
 current falls from 9.37 to 4.87 mA at tt, as `doc/model.rst` records), and the neutralization
 capacitor landing on B1 by LVS.
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-21, the commit before this text) passed
-360 tests, ended `signoff run signoff/eam_core.toml` in SIGNOFF PASS and `signoff run
-signoff/soutx.toml` in SIGNOFF OPEN, with `vcb_forward` as its one open row, and wrote the datasheet
-into `build/datasheet/`. It took 13 minutes 49 seconds of wall time on 8 cores and 74 minutes of
-CPU time (73 min 59 s user, 19 s system), within the 120 CPU-minutes that we allow. By that CPU
-time, a 2-core machine would need about 40 minutes. The soutx spec check took 521 s of that wall time, and the two
-planted faults 41 s. That clone had no lock beside it, so its lock check was not applicable; the
-project's CI compares the lock. The committed `doc/datasheet.rst` was written by `make datasheet`
-from that run's reports, after `make bondwire` had been run again on them.
+`.ci/run` on a clean clone with an empty HOME (2026-12-21, commit 3ef1e40) passed 360 tests, ended
+`signoff run signoff/eam_core.toml` in SIGNOFF PASS and `signoff run signoff/soutx.toml` in SIGNOFF
+OPEN, with `vcb_forward` as its one open row, and wrote the datasheet into `build/datasheet/`. It
+took 13 minutes 49 seconds of wall time on 8 cores and 74 minutes of CPU time (73 min 59 s user, 19
+s system), within the 120 CPU-minutes that we allow. By that CPU time, a 2-core machine would need
+about 40 minutes. The soutx spec check took 521 s of that wall time, and the two planted faults 41
+s. That clone had no lock beside it, so its lock check was not applicable. The project's CI compares
+the lock. The committed `doc/datasheet.rst` was written by `make datasheet` from that run's reports,
+after `make bondwire` had been run again on them.
 
 The 40 Gb/s eye across the junction at tt with 2 mA of photocurrent, as `make datasheet` drew it
 from the reports of `signoff run signoff/soutx.toml` on 2026-12-21 (inbuf, predrv and bias as
@@ -210,9 +210,8 @@ schematics, eam_core extracted):
   has no room for a cascoded mirror at ss, and VBIAS1 has about 1.2 V for it. The NB diode is six
   tail units under an hv cascode that holds their drain at the pair emitters' level, and an hv
   follower drives the heavy NB line from the cascode's drain. A 1 pF capacitor from the
-  follower's gate to NB damps that loop at EN, and at disable the gate is tied to NB before it is
-  held low, so that the capacitor cannot pull NB below ground. The tail, DAC and sink currents
-  come within -2.3 to +2.7 % of their design values at every corner.
+  follower's gate to NB damps that loop at EN. The tail, DAC and sink currents come within -2.3
+  to +2.7 % of their design values at every corner.
 - The B-level loop holds the pair-base common mode B at a target REF = VBIAS2 - VBE/R1 (Rtop +
   Rsil) + IP Rtop, where R1 and Rtop are rppd, Rsil is an rsil and IP is a mirrored copy of the
   branch current. The target follows VBIAS2 with a slope of 1, the ratio of rppd cancels their
@@ -221,15 +220,35 @@ schematics, eam_core extracted):
   inbuf tail through a follower. Past about 6 mA of tail, a 1/30 replica of the tail turns on a
   pmos that raises the header's resistance, so the two actuators act in sequence. There is no
   current limiter in the loop.
-- While disabled, the error amplifier's output is held below its lowest operating point, and a
-  replica of the header gate's timing releases NB and the inbuf tail once the header conducts.
-  B therefore restarts above its final level and never falls more than 25 mV below it after EN.
+- Sequencing. EN reaches the VBIAS1 domain as ENH and ENHB through a level shifter. ENH turns on
+  the branch and the mirror on VBIAS1 at once, and pulls the header gate down through 2 kOhm.
+  HSEQ, a replica of the header gate with the same time constant, falls with it, and inverters
+  with a high threshold turn it into HSEQD and HSEQE once the header begins to conduct. Until
+  then HSEQD holds the NB follower's gate and the inbuf tail gate NIT low, keeps the error
+  amplifier's output at a preset level below its lowest operating point, and feeds a few
+  microamps through the error pair's mirror diode. HSEQE then closes the pass from the tail
+  actuator onto NIT. B therefore restarts above its final level and never falls more than 25 mV
+  below it after EN. At disable a local inverter of ENH pulls NIT down and opens the pass at
+  once, the header gate returns to VBIAS1, and the NB follower's gate is tied to NB before HSEQD
+  holds it low, so that the damping capacitor cannot pull NB below ground.
 - When disabled, the follower bases are parked at VPARK, a copy of the B target one VBE up, and
   microamp keepers from the always-on NK line hold every emitter node. The parking clamp of
   "Power-up and trim" holds VPARK within two VSG of VBIAS1 once VBIAS1 leads, so B parks 0.17 to
   0.41 V above its operating level. The follower sinks sit under hv cascodes whose gate line
   follows the pair bases, and while disabled an hv pmos holds that line to one pmos VSG over
   VDD12.
+- Matching. The 1-sigma budgets are 4 mV for B, 1 % for NK and the branches, 2 % for the
+  L = 0.2 um lines on NB, and 1 % of full scale for a DAC step. By the formula of the mismatch
+  table's fit (`sizing/tables/mos_mismatch_fit.csv`, within 20 % of its draws), the master
+  against the 0.6 mA branch is 0.70 % at gm/ID 10 and 1.04 % at 15, the
+  hv pmos mirror 0.72 % to the NB diode and 0.86 % to the B target, and the NB diode's six
+  separate units against the tail 1.78 % and against a follower sink 1.84 % (gm/ID 8). DAC2's
+  mid-code step is 0.62 % of its full scale and DAC1's 1.08 % (0.16 of its LSB), just over the
+  budget. DAC1's units are drawn in eam_core, so a change there goes with the drawn signal path.
+  In the final `.ci/run`, five mismatch samples at each rail crossing of ss_cold and ff_cold gave
+  a sigma of 2.7 to 2.9 mV for B, 1.7 to 1.8 % for the core tail, 1.7 to 2.0 % for DAC1, 1.6 to
+  2.1 % for DAC2 and 0.3 to 1.2 % for the follower sinks. Five samples know a sigma to about a
+  third.
 - The Q1 cascode base sits midway between VBIAS1 and VBIAS2, so that Q1 and its cascode share the
   forward bias at any rail difference.
 - VCI, the inbuf cascode base, is a diode over a node 0.2 V below VBIAS2, clamped a few tens of
