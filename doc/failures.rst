@@ -1,11 +1,11 @@
 Design failures
 ===============
 
-Each failure met while building the IP, with its cause and fix. Up to "Mirrors short of headroom at
-ss", figures are from the schematic at tt unless a corner is named. From that note on, which is
-revision 3 of the bias, they come from ``signoff sim signoff/soutx.toml BENCH`` at the corners
-named, on 2026-12-21, with the schematics of inbuf, predrv and bias and the drawn eam_core
-extracted.
+Each failure met while building the IP, with its cause and fix. The first notes' figures are from
+the schematic at tt unless a corner is named, and the later groups say where theirs come from. The
+notes from "Mirrors short of headroom at ss" on belong to revision 3 of the bias. Their figures come
+from ``signoff sim signoff/soutx.toml BENCH`` at the corners named, on 2026-12-21, with the
+schematics of inbuf, predrv and bias and the drawn eam_core extracted.
 
 Error amplifier with no headroom
 --------------------------------
@@ -121,8 +121,7 @@ at tt and 15.2 fF at ss_hot, where the first one read 14.0 and 15.2 fF. The figu
 the DAC paths' schematic devices (``signoff sim signoff/soutx.toml dac_capacitance --corner X``,
 2026-12-20). The drawn wiring is not in them.
 
-=========  ==============  ================  ==============  =========
-
+=========  ==============  ================  ==============  ================
 corner     DAC1 mid (fF)   DAC1 max (code)   DAC2 mid (fF)   DAC2 max (code)
 =========  ==============  ================  ==============  ================
 tt         7.82            7.94 (15)         7.64            7.68 (15)
@@ -220,9 +219,9 @@ Fix: ``measure.devices`` takes the drawn cells (``--drawn eam_core``) and names 
 subcircuit inside them the way the extraction does, for the probe list and for the stress
 figures alike.
 
-The notes below come from the repairs after the review of the first cut. Their figures are from the schematic, each
-from one bench at one corner with ``signoff sim signoff/soutx.toml BENCH --corner CORNER`` on
-2026-12-20.
+The notes below come from the repairs after the review of the first cut. Their figures are from
+the schematic, each from one bench at one corner with ``signoff sim signoff/soutx.toml BENCH
+--corner CORNER`` on 2026-12-20.
 
 B-level loop railed at the rail crossings
 -----------------------------------------
@@ -440,7 +439,7 @@ of trim range (31.8 mV of residual at ss_hot). The 0.3 mA branch mirrored from I
 cascode. Fix: the master and a 0.6 mA branch of twelve master units are 8 um / 4 um devices, the
 branch sits under an hv cascode whose gate is the master's VGS plus one cascode VGS, and the branch
 feeds a cascoded hv pmos mirror on VBIAS1 (L = 1 um) that drives the NB diode and the B target. The
-four mirror rows then came within -2.1 to +2.7 % and the trim residual within 1.5 mV at every corner
+four mirror rows then came within -2.3 to +2.7 % and the trim residual within 1.5 mV at every corner
 (``blevel`` and ``trim``).
 
 B target that followed mismatch and the resistor corner
@@ -473,9 +472,9 @@ With NB driven by a follower from the cascoded diode's drain, NB overshot its fi
 75 mV after EN at every corner, because the follower loop's NB line is far heavier than its high
 node. OUT2 fell to 0.76 V while B2 was still near its start level, and Q2 was 0.81 V forward
 (``stress`` at ff_cold with VBIAS2 = 1.615 V). A capacitor from the high node to ground made it
-worse (105 mV). Fix: 1 pF from the high node to NB, which feeds its steps straight onto the line (12
-mV of overshoot, Q2 0.60 V forward). It costs 1.5 ns of enable time at ss_cold (16.3 ns against 14.8
-ns); 0.73 pF gave 30 mV and 15.8 ns.
+worse (105 mV). Fix: 1 pF from the high node to NB, which feeds its steps straight onto the line
+(12 mV of overshoot, Q2 0.60 V forward). It costs 1.5 ns of enable time at ss_cold (16.3 ns against
+14.8 ns); 0.73 pF gave 30 mV and 15.8 ns.
 
 NB pulled below ground at disable
 ---------------------------------
@@ -517,10 +516,10 @@ Power-up with the parking clamp gated by VBIAS2
 -----------------------------------------------
 The parking clamp gained an hv pmos whose gate is VBIAS2, so that it acts only when VBIAS1 leads. At
 2 um / 1.5 um it left VPARK 0.78 V under VBIAS1 with VBIAS1 1.5 V ahead, and the error pair saw 1.48
-to 1.57 V of VCE (``powerup_sequence`` sequence 2). Fix: 8 um / 0.45 um, which gave 1.22 to 1.35 V
-at tt, ss_cold and ff_cold. The clamp also acts at the rails' own range once VBIAS1 leads by more
-than a threshold, and B then parks 0.17 V (tt) to 0.41 V (ss_hot with 2.625 V and 1.615 V) above its
-operating level.
+to 1.57 V of VCE (``powerup_sequence`` sequence 2). Fix: 8 um / 0.45 um, which gave 1.16 to 1.30 V
+in that sequence at the four corners. The clamp also acts at the rails' own range once VBIAS1 leads
+by more than a threshold, and B then parks 0.17 V (tt) to 0.41 V (ss_hot with 2.625 V and 1.615 V)
+above its operating level.
 
 Error pair forward after EN
 ---------------------------
