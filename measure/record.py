@@ -446,7 +446,7 @@ def document(kind, values, messages, command, date, corners=None):
                   table(["sequence", "missed"], [(sequence, "; ".join(f"{corner}: {', '.join(names)}" for corner, names in misses.items()
                                                                       if names) or "nothing") for sequence, misses in found.items()]), ""]
         lines += ["By the rule of the supported sequence that they break, with the largest figure of each row "
-                  "that missed (the ramp_ figures left out as well):", ""]
+                  "that missed (the ``ramp_`` figures left out as well):", ""]
         lines += rule_summary([entry for entry in values if (settings_of(entry[1]) or ("", {}))[1]], corners or {}) + [""]
         if supported:
             lines += ["These sequences pass:", ""] + [f"- {sequence}" for sequence in supported] + [""]
