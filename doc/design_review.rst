@@ -442,8 +442,8 @@ mismatch samples (2026-12-21, the drawn core extracted), unless it names another
      - ``stress`` and ``enable`` shortened to the events they need, short benches for rows that
        need no PRBS eye, and a budget of 120 CPU-minutes.
      - the README's recorded time of ``.ci/run`` on a clean clone
-     - fixed: 13 minutes 49 seconds of wall time and 74 CPU-minutes on a clean clone with 8
-       cores (2026-12-21)
+     - fixed: 13 minutes 49 seconds and 74 CPU-minutes, and 15 minutes 1 second and 81
+       CPU-minutes, in two clean-clone runs with 8 cores (2026-12-21)
 
 Review of revision 3
 --------------------

@@ -184,14 +184,16 @@ power-up row (0.40 to 0.47 V of junction step at the four corners, where the mod
 current falls from 9.37 to 4.87 mA at tt, as `doc/model.rst` records), and the neutralization
 capacitor landing on B1 by LVS.
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-21, commit 3ef1e40) passed 360 tests, ended
+`.ci/run` on a clean clone with an empty HOME (2026-12-21, commit 4fcd1ae) passed 360 tests, ended
 `signoff run signoff/eam_core.toml` in SIGNOFF PASS and `signoff run signoff/soutx.toml` in SIGNOFF
-OPEN, with `vcb_forward` as its one open row, and wrote the datasheet into `build/datasheet/`. It
-took 13 minutes 49 seconds of wall time on 8 cores and 74 minutes of CPU time (73 min 59 s user, 19
-s system), within the 120 CPU-minutes that we allow. By that CPU time, a 2-core machine would need
-about 40 minutes. The soutx spec check took 521 s of that wall time, and the two planted faults 41
-s. That clone had no lock beside it, so its lock check was not applicable. The project's CI compares
-the lock. The committed `doc/datasheet.rst` was written by `make datasheet` from that run's reports,
+OPEN, with `vcb_forward` as its one open row, and wrote the datasheet into `build/datasheet/`, equal
+to the committed `doc/datasheet.rst`. It took 15 minutes 1 second of wall time on 8 cores and 81
+minutes of CPU time (81 min 14 s user, 18 s system), within the 120 CPU-minutes that we allow. By
+that CPU time, a 2-core machine would need about 45 minutes. The soutx spec check took 582 s of that
+wall time, and the two planted faults 49 s. An earlier clean-clone run of the same circuit (commit
+3ef1e40) gave the same figures in 13 minutes 49 seconds and 74 CPU-minutes. Those clones had no lock
+beside them, so their lock check was not applicable. The project's CI compares the lock. The
+committed `doc/datasheet.rst` was written by `make datasheet` from the reports of the earlier run,
 after `make bondwire` had been run again on them.
 
 The 40 Gb/s eye across the junction at tt with 2 mA of photocurrent, as `make datasheet` drew it
