@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-EYE_RUN := build/signoff/soutx.sim.eye40/spec/eye40/tt
+EYE_RUN := build/signoff/soutx.sim.eye40/spec/eye40/tt_vbias2_1.7_vdd_2.5
 EYE_PLOT := build/plots/eye40_tt.png
 # parallel ngspice runs of the benches outside CI
 JOBS ?= 2
@@ -19,9 +19,10 @@ SIGNOFF_VALUES := build/signoff/soutx/spec/values.csv
 
 all: check
 
-# 40 Gb/s eye at typical, printed and plotted into build/plots
+# 40 Gb/s eye at typical, printed and plotted into build/plots; the nominal rails alone, so that
+# the rail crossings at tt are not run again
 eye: bench-inputs
-	signoff sim signoff/soutx.toml eye40 --corner tt --samples 0 -j 2
+	signoff sim signoff/soutx.toml eye40 --corner tt --samples 0 --at vdd=2.5 --at vbias2=1.7
 	@mkdir -p $(dir $(EYE_PLOT))
 	$(PYTHON) -m measure.eye $(EYE_RUN)/eye40.raw --rate 40e9 --pattern prbs7 --plot $(EYE_PLOT)
 	@echo "eye plot: $(EYE_PLOT)"

@@ -497,3 +497,25 @@ which come after this revision.
      - Budget of 120 CPU-minutes; DCC on a short clock-pattern bench.
      - the README's recorded time of ``.ci/run``
      - budget held for revision 3 (D7); the DCC bench comes with the modes
+
+Findings on the built IP
+------------------------
+
+Cases found by running the built IP outside its sign-off benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - A 5 ns disable put 2.29 V of VCE on a follower (ff_cold).
+     - high
+     - HXF reset while disabled, standing share in the error mirror.
+     - own row ``vce_reenable``
+     - fixed: 1.40 V

@@ -530,3 +530,18 @@ target's share of the mirrored branch current comes up before its VBE share, so 
 Enabled and settled, the inbuf pair and its cascodes stay 0.36 to 0.47 V forward, because the two
 junctions of the input stack share about 0.7 V. Fix: open. The ``vcb_forward`` row carries three
 recorded attempts and stands as out of reach.
+
+VCE after a short disable
+-------------------------
+With the settled IP disabled for 5 to 15 ns and enabled again, a predriver follower reached 2.29 V
+of VCE and the bias loop's error pair 1.53 to 1.60 V at ff_cold (``signoff sim signoff/soutx.toml
+reenable``, 2026-12-21, schematics of inbuf, predrv and bias with the drawn eam_core extracted). The
+header actuator's low-pass node HXF has a time constant of about 100 ns and kept its enabled level
+across the disable, so its pmos held the header gate up while the inbuf tail restarted, and B fell to
+about 0.4 V. Fix: an hv pmos on ENH pulls HXF to VBIAS1 while disabled (2.29 V became 1.48 V). The
+error pair still reached 1.52 V after 15 ns at ff_cold with VBIAS2 = 1.785 V, because its mirror
+diode floated up towards VBIAS1 while NB ramped and B ran below the B target. Fix: each side of the
+mirror carries one master unit from NK while EN is high, which holds the diode side near its
+operating level (1.40 V at worst, on a predriver follower at ff_cold with VBIAS2 = 1.615 V). B still
+falls up to 93 mV below its level 20 ns after EN at ss_hot after such a disable, because the preset
+of the error amplifier's output settles over microseconds.

@@ -131,6 +131,12 @@ xplb eout eaa vbias1 vbias1 sg13_hv_pmos w=20u l=0.6u m=3 as=6p ad=6p ps=40.6u p
 xhsa eaa hseqd sa vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhsb sa vdd12 sb vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsa sb nk vss vss sg13_lv_nmos w=0.15u l=0.2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* a master unit's share on each side of the mirror while EN is high, so that the diode side
+* cannot float up towards VBIAS1 when the pair is steered
+xhbsa eaa en sbsa vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xmbsa sbsa nk vss vss sg13_lv_nmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xhbsb eout en sbsb vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xmbsb sbsb nk vss vss sg13_lv_nmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 * dominant pole
 xcc eout vss cap_cmim w=104u l=104u
 
@@ -172,6 +178,9 @@ xrhx vbias1 hx vss rppd w=1u l=23u
 xrhf hx hxf vss rppd w=0.5u l=380u
 xchf hxf vbias1 cap_cmim w=20u l=20u
 xphx hdrg hxf vbias1 vbias1 sg13_hv_pmos w=10u l=0.45u m=6 as=3p ad=3p ps=20.6u pd=20.6u
+* disabled, the low-pass returns to VBIAS1 within nanoseconds, so that every enable starts
+* with the header open, however short the disable
+xphr hxf enh vbias1 vbias1 sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * NB CASCODE GATE
 * the parking copy of the B target, less one VBE and plus one VGS, switched by ENH and up

@@ -147,6 +147,7 @@ The project's own rows (rail crossings given as VBIAS1 / VBIAS2):
 | forward VCB of any npn13G2 in the stress sequence | <= 0.3 V | 0.703 V | ss_hot, VBIAS2 = 1.785 V | out of reach (pending) |
 | voltage across any lv MOS in the stress sequence | <= 1.32 V | 1.312 V | ss_hot, VBIAS2 = 1.785 V | met |
 | VCE of any npn13G2, disabled, 95 C, 0 and 2 mA | <= 1.5 V | 1.214 V | ff_cold | met |
+| VCE of any npn13G2, disabled for 5, 15 or 40 ns and enabled again, both VBIAS2 extremes | <= 1.5 V | 1.401 V | ff_cold, VBIAS2 = 1.615 V, 5 ns | met |
 | voltage across any lv MOS, disabled, 95 C, 0 and 2 mA | <= 1.32 V | 1.26 V | ff_cold | met |
 | VCE of any npn13G2 in the supported power-up | <= 1.5 V | 1.302 V | ss_cold, VBIAS1 1.5 V ahead | met |
 | voltage across any lv MOS in the supported power-up | <= 1.32 V | 1.297 V | ff_cold, VBIAS1 1.5 V ahead | met |
@@ -219,7 +220,9 @@ schematics, eam_core extracted):
   branch current. The target follows VBIAS2 with a slope of 1, the ratio of rppd cancels their
   sheet corner, the rsil share cancels the VBE's temperature slope, and IP cancels what is left of
   the resistor corner. An error pair of four npns a side with a long hv pmos mirror drives the
-  inbuf tail through a follower. Past about 6 mA of tail, a 1/30 replica of the tail turns on a
+  inbuf tail through a follower. While EN is high, each side of the mirror also carries one master
+  unit (50 uA) from the NK line, so that the diode side cannot float up towards VBIAS1 when a
+  transient steers the pair. Past about 6 mA of tail, a 1/30 replica of the tail turns on a
   pmos that raises the header's resistance, so the two actuators act in sequence. There is no
   current limiter in the loop.
 - Sequencing. EN reaches the VBIAS1 domain as ENH and ENHB through a level shifter. ENH turns on
@@ -229,10 +232,15 @@ schematics, eam_core extracted):
   then HSEQD holds the NB follower's gate and the inbuf tail gate NIT low, keeps the error
   amplifier's output at a preset level below its lowest operating point, and feeds a few
   microamps through the error pair's mirror diode. HSEQE then closes the pass from the tail
-  actuator onto NIT. B therefore restarts above its final level and never falls more than 25 mV
-  below it after EN. At disable a local inverter of ENH pulls NIT down and opens the pass at
-  once, the header gate returns to VBIAS1, and the NB follower's gate is tied to NB before HSEQD
-  holds it low, so that the damping capacitor cannot pull NB below ground.
+  actuator onto NIT. From the settled disabled state B therefore restarts above its final level
+  and falls at most 24 mV below it after EN (`b_dip`). At disable a local inverter of ENH pulls
+  NIT down and opens the pass at once, the header gate returns to VBIAS1, the header actuator's
+  100 ns low-pass node HXF is pulled to VBIAS1 within nanoseconds, and the NB follower's gate is
+  tied to NB before HSEQD holds it low, so that the damping capacitor cannot pull NB below ground.
+  Every enable therefore starts with the header open, however short the disable. The preset of the
+  error amplifier's output settles over microseconds, so after a disable of 5 to 40 ns the tail
+  restarts near its enabled level and B falls up to 93 mV below its level 20 ns after EN (ss_hot),
+  while every npn13G2 stays within 1.41 V of VCE (`vce_reenable`).
 - When disabled, the follower bases are parked at VPARK, a copy of the B target one VBE up, and
   microamp keepers from the always-on NK line hold every emitter node. The parking clamp of
   "Power-up and trim" holds VPARK within two VSG of VBIAS1 once VBIAS1 leads, so B parks 0.17 to
