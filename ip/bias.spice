@@ -133,9 +133,9 @@ xhsb sa vdd12 sb vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsa sb nk vss vss sg13_lv_nmos w=0.15u l=0.2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 * a master unit's share on each side of the mirror while EN is high, so that the diode side
 * cannot float up towards VBIAS1 when the pair is steered
-xhbsa eaa en sbsa vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xhbsa eaa en sbsa vss sg13_hv_nmos w=6u l=0.45u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmbsa sbsa nk vss vss sg13_lv_nmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xhbsb eout en sbsb vss sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u
+xhbsb eout en sbsb vss sg13_hv_nmos w=6u l=0.45u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmbsb sbsb nk vss vss sg13_lv_nmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 * dominant pole
 xcc eout vss cap_cmim w=104u l=104u
