@@ -519,3 +519,9 @@ Cases found by running the built IP outside its sign-off benches.
      - HXF reset while disabled, standing share in the error mirror.
      - own row ``vce_reenable``
      - fixed: 1.40 V
+   * - B2
+     - The eye at ss_hot was 6 % above its final height 21 ns after EN.
+     - high
+     - Dummy gate on NK switched with the branch; 3 pF on the branch cascode's gate.
+     - own row ``enable_time_crossings``; ``enable_time``
+     - fixed: 16.4 ns

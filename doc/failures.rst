@@ -545,3 +545,21 @@ mirror carries one master unit from NK while EN is high, which holds the diode s
 operating level (1.40 V at worst, on a predriver follower at ff_cold with VBIAS2 = 1.615 V). B still
 falls up to 93 mV below its level 20 ns after EN at ss_hot after such a disable, because the preset
 of the error amplifier's output settles over microseconds.
+
+Eye still settling 20 ns after EN
+---------------------------------
+Read as the eye of the PRBS7 period starting at each instant against that of the last period, 250
+ns after EN, the eye at ss_hot was still 6.1 % (VBIAS1 2.375 V, VBIAS2 1.785 V) and 6.6 % (2.625 V,
+1.615 V) above its final height 21 ns after EN (``signoff sim signoff/soutx.toml enable``,
+2026-12-22, schematics of inbuf, predrv and bias with the drawn eam_core extracted). The header
+actuator's low-pass was not the cause at the low crossing, where the header stays fully open. Runs
+with single bias lines held by ideal sources found three slow lines. NK carries about 8 pF of
+mirror gates (by their area) on the master diode and recovers over some 30 to 50 ns, and its dummy
+gate took back the branch's charge 2 ns before the branch switched on, which left NK
+7 mV high 20 ns after EN. The branch cascode's gate line was kicked 0.3 V up by the cascode's gate
+charge and recovered over about 40 ns through its 10 uA string. The unit cascode line rises from
+its disabled clamp with 10 uA. With NK and the branch cascode's line held, the swing at the
+junction was within 0.2 % 20 ns after EN at that crossing. Fix: the dummy gate's pull-down is an
+hv nmos switched by ENH, as the branch switch is, and the branch cascode's line has 3 pF in place
+of 0.34 pF. The enable time is now 16.4 ns at worst (ss_cold) over the four corners and their rail
+crossings. The unit cascode line was left as it is.

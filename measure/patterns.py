@@ -46,6 +46,10 @@ def repeat(bits, count):
 PATTERNS = {"prbs7": lambda count: repeat(prbs7(), count),
             "prbs15": lambda count: repeat(prbs15(), count),
             "runs": lambda count: repeat(runs(), count)}
+# The enable bench sends PRBS7 only inside these windows of bit indices (start included, stop
+# excluded), with a balanced input between them, so that it reaches 250 ns after EN at the cost of
+# the windows. Bit 0 starts at 0 s, EN rises at 1.5 ns.
+ENABLE_WINDOWS = ((240, 1040), (10060, 10460))
 EYE_BITS = {"prbs7": PRBS7_PERIOD, "prbs15": PRBS15_PERIOD, "runs": PRBS7_PERIOD}  # fewest bits an eye folds
 
 

@@ -1,4 +1,3 @@
-import math
 import sys
 
 import numpy as np
@@ -8,56 +7,117 @@ from measure.common import MeasureError
 
 PERIOD = patterns.PRBS7_PERIOD
 LIMIT = 0.05  # of the final eye height
+SETTLE_BITS = 8  # bits at the start of a window whose history is the balanced input
 
 
 def parse(argv):
-    parser = common.parser("settle", "Time from enable to a settled eye.")
+    parser = common.parser("settle", "Time from enable until the eye of every PRBS7 period stays within 5 % of the final one.")
     parser.add_argument("--enable", default="en")
+    parser.add_argument("--window", action="append", metavar="START:STOP",
+                        help="bits sent, start included and stop excluded (default: the enable bench's windows)")
     return parser.parse_args(argv)
+
+
+def windows_of(texts):
+    if not texts:
+        return [tuple(window) for window in patterns.ENABLE_WINDOWS]
+    windows = []
+    for text in texts:
+        try:
+            start, stop = (int(part) for part in text.split(":"))
+        except ValueError:
+            raise MeasureError(f"window {text!r} is not START:STOP in bits") from None
+        if not 0 <= start < stop:
+            raise MeasureError(f"window {text!r} is empty or negative")
+        windows.append((start, stop))
+    if any(later[0] < earlier[1] for earlier, later in zip(windows, windows[1:])):
+        raise MeasureError("the windows must be in order and apart")
+    return windows
+
+
+def heights(time, values, levels, starts, delay, centre, t0, ui):
+    """Eye height of the period of bits starting at each of starts, at its own best phase."""
+    first, last = starts[0], starts[-1] + PERIOD
+    bits = np.arange(first, last)
+    phases = centre + (np.arange(common.STEPS) / common.STEPS - 0.5) * ui
+    samples = common.sample(time, values, common.bit_times(bits, 0.0, t0, ui)[:, None] + phases[None, :])
+    ones = levels[bits] == 1
+    low = np.where(ones[:, None], samples, np.inf)
+    high = np.where(ones[:, None], -np.inf, samples)
+    views = np.lib.stride_tricks.sliding_window_view
+    offsets = starts - first
+    lowest = views(low, PERIOD, axis=0).min(axis=-1)[offsets]
+    highest = views(high, PERIOD, axis=0).max(axis=-1)[offsets]
+    return (lowest - highest).max(axis=1)
 
 
 def measure(args):
     ui, time, values, vectors = common.waveform(args, [args.enable])
+    windows = windows_of(args.window)
     enabled = common.rising_crossing(time, vectors[args.enable])
     if enabled is None:
         raise MeasureError(f"{args.enable} has no rising edge")
+    usable = common.usable_bits(time, args.t0, ui)
+    if usable.size == 0:
+        raise MeasureError("the record holds no whole bit")
+    levels = patterns.pattern("prbs7", windows[-1][1])
 
-    # delay and phase
-    # The search period must keep every candidate delay inside the record, so it can end
-    # one period before the last full one.
-    last = math.floor(((time[-1] - args.t0) / ui - common.HIGH - 0.5 - (PERIOD - 1)) / PERIOD)
-    if last < 0 or args.t0 + (last * PERIOD + common.LOW) * ui < max(enabled, time[0]):
-        raise MeasureError("the record holds no full PRBS7 period after enable")
-    levels = patterns.pattern("prbs7", (last + 1) * PERIOD)
-    eye = common.measure_eye(time, values, levels, last * PERIOD + np.arange(PERIOD), args.t0, ui)
+    # final eye: the last whole period of the last window, with its history of at least one period
+    start, stop = windows[-1]
+    final = min(stop, usable[-1] + 1) - PERIOD
+    if final < start + PERIOD:
+        raise MeasureError("the last window holds no PRBS7 period after a period of history")
+    if args.t0 + final * ui < enabled:
+        raise MeasureError("the last window ends before EN rises")
+    eye = common.measure_eye(time, values, levels, np.arange(final, final + PERIOD), args.t0, ui)
 
-    # final values
-    last = math.floor((time[-1] - args.t0 - eye.phase) / (PERIOD * ui)) - 1
-    final_bits = last * PERIOD + np.arange(PERIOD)
-    final = common.sample(time, values, common.bit_times(final_bits, eye.phase, args.t0, ui))
-    ones = patterns.prbs7() == 1
-    height = final[ones].min() - final[~ones].max()
+    # each period that starts after EN, from a few bits into a window, and in the last window
+    # from one period in, so that its bits have a period of history
+    readable = []
+    for index, (start, stop) in enumerate(windows):
+        first = max(start + (PERIOD if index == len(windows) - 1 else SETTLE_BITS), usable[0])
+        while args.t0 + first * ui + eye.delay < enabled:
+            first += 1
+        last = min(stop, usable[-1] + 1) - PERIOD
+        if last >= first:
+            readable.append(np.arange(first, last + 1))
+    if len(readable) < 2 or readable[-1][-1] != final:
+        raise MeasureError("no PRBS7 period after EN before the last window")
+    starts = np.concatenate(readable)
+    found = np.concatenate([heights(time, values, levels, chunk, eye.delay, eye.centre, args.t0, ui)
+                            for chunk in readable])
+    height = found[-1]
     if not height > 0:
         raise MeasureError(f"the final eye is closed ({height:.4f} V)")
+    outside = np.flatnonzero(np.abs(found / height - 1) > LIMIT)
 
-    # last late bit after enable
-    count = math.floor((time[-1] - args.t0 - eye.phase) / ui - 0.5) + 1
-    bits = np.arange(count)
-    centres = common.bit_times(bits, eye.phase, args.t0, ui)
-    keep = (centres > enabled) & (centres >= time[0])
-    bits, centres = bits[keep], centres[keep]
-    error = np.abs(common.sample(time, values, centres) - final[bits % PERIOD])
-    late = np.flatnonzero(error > LIMIT * height)
-    settle = centres[late[-1]] - enabled if late.size else 0.0
-    return enabled, height, settle
+    # the first instant from which every later period stays within the band
+    moment = starts[outside[-1] + 1] if outside.size else starts[0]
+    settle = args.t0 + moment * ui + eye.delay - enabled
+    first_window = readable[0]
+    late = found[:first_window.size]
+    return {
+        "enabled": enabled,
+        "final": height,
+        "errors": eye.errors,
+        "settle": settle,
+        "read_from": args.t0 + first_window[0] * ui + eye.delay - enabled,
+        "read_to": args.t0 + first_window[-1] * ui + eye.delay - enabled,
+        "last_early_pct": 100 * (late[-1] / height - 1),
+        "final_spread_pct": 100 * np.ptp(found[-readable[-1].size:]) / height,
+    }
 
 
 def main(argv=None):
     try:
         args = parse(argv)
-        enabled, height, settle = measure(args)
-        print(f"enable at {enabled * 1e9:.4f} ns, final eye height {height:.4f} V")
-        common.report({"settle_ns": settle * 1e9})
+        result = measure(args)
+        print(f"enable at {result['enabled'] * 1e9:.4f} ns, final eye height {result['final']:.4f} V "
+              f"with {result['errors']} bit errors, periods read from {result['read_from'] * 1e9:.3f} to "
+              f"{result['read_to'] * 1e9:.3f} ns after EN and in the last window")
+        common.report({"settle_ns": result["settle"] * 1e9, "final_height_v": result["final"],
+                       "final_errors": result["errors"], "last_early_pct": result["last_early_pct"],
+                       "final_spread_pct": result["final_spread_pct"]})
     except (MeasureError, ValueError) as error:
         return common.fail("settle", error)
     return 0
