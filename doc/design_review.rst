@@ -522,6 +522,6 @@ Cases found by running the built IP outside its sign-off benches.
    * - B2
      - The eye at ss_hot was 6 % above its final height 21 ns after EN.
      - high
-     - Dummy gate on NK switched with the branch; 3 pF on the branch cascode's gate.
+     - Dummy gate on NK switched with the branch.
      - own row ``enable_time_crossings``; ``enable_time``
-     - fixed: 16.4 ns
+     - fixed: 17.7 ns

@@ -555,11 +555,17 @@ ns after EN, the eye at ss_hot was still 6.1 % (VBIAS1 2.375 V, VBIAS2 1.785 V) 
 actuator's low-pass was not the cause at the low crossing, where the header stays fully open. Runs
 with single bias lines held by ideal sources found three slow lines. NK carries about 8 pF of
 mirror gates (by their area) on the master diode and recovers over some 30 to 50 ns, and its dummy
-gate took back the branch's charge 2 ns before the branch switched on, which left NK
-7 mV high 20 ns after EN. The branch cascode's gate line was kicked 0.3 V up by the cascode's gate
-charge and recovered over about 40 ns through its 10 uA string. The unit cascode line rises from
-its disabled clamp with 10 uA. With NK and the branch cascode's line held, the swing at the
-junction was within 0.2 % 20 ns after EN at that crossing. Fix: the dummy gate's pull-down is an
-hv nmos switched by ENH, as the branch switch is, and the branch cascode's line has 3 pF in place
-of 0.34 pF. The enable time is now 16.4 ns at worst (ss_cold) over the four corners and their rail
-crossings. The unit cascode line was left as it is.
+gate took back the branch's charge 2 ns before the branch switched on, which left NK 7 mV high 20 ns
+after EN. The branch cascode's gate line was kicked 0.3 V up by the cascode's gate charge and
+recovered over about 40 ns through its 10 uA string. The unit cascode line rises from its disabled
+clamp with 10 uA. With NK and the branch cascode's line held, the swing at the junction was within
+0.2 % 20 ns after EN at that crossing. Fix: the dummy gate is driven by an hv inverter on ENH, so
+that it switches with the branch. The enable time is now 17.7 ns at worst (tt, 2.625 V / 1.615 V)
+over the four corners and their rail crossings.
+
+Two steps of that repair were taken back. 3 pF on the branch cascode's gate line held its kick to
+0.06 V, but the line then charged too slowly at power-up, and the IP gave no junction step 300 ns
+after 100 ns ramps (``startup``, 0 V at every corner). A dummy pulled down by an hv nmos on ENH and
+up by the old lv pmos on EN floated for a moment at EN, and ENH lifted it through the hv device's
+gate to 1.33 V against the lv limit of 1.32 V (``lv_voltage`` and ``powerup_lv_voltage`` at
+ff_cold).

@@ -17,7 +17,7 @@ xh1 e1 vcn n1 vss sg13_hv_nmos w=20u l=0.45u m=6 as=6p ad=6p ps=40.6u pd=40.6u
 xhen1 pc enh e1 vss sg13_hv_nmos w=20u l=0.45u as=6p ad=6p ps=40.6u pd=40.6u
 * a gate driven the other way takes back the charge that the branch's gates release onto NK, and
 * switches with ENH as the branch does, because NK recovers over tens of nanoseconds
-xdmpi dd en vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xdmpi dd enh vdd12 vdd12 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xdmni dd enh vss vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmd dd nk dd vss sg13_lv_nmos w=32u l=4u as=9.6p ad=9.6p ps=64.6u pd=64.6u
 * always-on copy of IREF for the cascode-gate feeds
@@ -30,8 +30,7 @@ xpfn vcn pfa vbias1 vbias1 sg13_hv_pmos w=2u l=2u m=2 as=0.6p ad=0.6p ps=4.6u pd
 xrvno vcn vcnd vss rppd w=0.5u l=19.2u
 xhvn vcnd vcnd dvn vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmvn dvn dvn vss vss sg13_lv_nmos w=1.6u l=4u as=0.48p ad=0.48p ps=3.8u pd=3.8u
-* the branch cascode's gate charge kicks this line at EN, and its string recovers slowly
-xcvn vcn vss cap_cmim w=45u l=45u
+xcvn vcn vss cap_cmim w=15u l=15u
 * cascoded hv pmos mirror on VBIAS1
 * the input current through 0.5 kOhm sets the cascode gate 0.3 V under the diode
 xp1 x1 pg vbias1 vbias1 sg13_hv_pmos w=20u l=1u m=12 as=6p ad=6p ps=40.6u pd=40.6u

@@ -106,7 +106,8 @@ The figures come from `signoff run signoff/soutx.toml` on 2026-12-21, in the fin
 clean clone. The `enable` bench runs 260 ns: EN rises at 1.5 ns, PRBS7 runs from 6 to 26 ns and
 from 251.5 to 261.5 ns with a balanced input between, and the eye of the PRBS7 period that starts
 at each bit after EN is held against that of the last period. Between the two windows the eye is
-not read. Every bench simulates the whole IP: inbuf, predrv and bias as schematics with
+not read. The eye rows at the rail crossings read that last period too, so that each crossing is
+simulated once. Every bench simulates the whole IP: inbuf, predrv and bias as schematics with
 estimated wire loads, and eam_core as its drawn layout, extracted with capacitance only. The model
 row compares the Verilog-A model, fitted from block benches of the same netlist, with those
 transistors at tt. `doc/datasheet.rst` was generated from the same reports by `make datasheet`.
@@ -122,7 +123,7 @@ The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold
 | peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.460 V | ff_cold, VBIAS2 = 1.615 V | met |
 | total power | <= 110 mW | 69.4 mW | tt | met |
 | disabled current at 95 C | <= 200 uA | 181 uA | ff_cold | met |
-| enable to an eye within 5 % of its final height | <= 20 ns | 16.3 ns | ss_cold | met |
+| enable to an eye within 5 % of its final height | <= 20 ns | 15.6 ns | ss_cold | met |
 | bit errors at tt / every corner | 0 | 0 | all | met |
 | ringing 1 to 3 ns after a kick | <= 5 mV | 0.0034 mV | ss_cold | met |
 | B-level loop overshoot | <= 20 % | 0.81 % | ff_cold | met |
@@ -142,7 +143,7 @@ The project's own rows (rail crossings given as VBIAS1 / VBIAS2):
 | B level against VBIAS2 - 0.45 V at the rail crossings | -50 to 0 mV | -37.3 mV | ss_hot, 2.625 V / 1.785 V | met |
 | B level, 5 mismatch samples at the rail crossings of ss_cold and ff_cold | -50 to 0 mV | -28.1 mV | ss_cold, 2.625 V / 1.785 V, sample 5 | met |
 | B-level loop DC gain, phase and gain margin | >= 25 dB, 60 deg, 10 dB | 50.1 dB, 60.7 deg, 20.0 dB | ss_cold low crossing; ff_cold 2.625 V / 1.615 V | met |
-| enable to an eye within 5 % of its final height at the rail crossings | <= 20 ns | 16.3 ns | ss_cold, 2.375 V / 1.615 V | met |
+| enable to an eye within 5 % of its final height at the rail crossings | <= 20 ns | 17.7 ns | tt, 2.625 V / 1.615 V | met |
 | lowest B after EN below its final level | <= 50 mV | 24.4 mV | ss_cold | met |
 | ringing 20 to 30 ns after a common-mode step | <= 5 mV | 0.081 mV | ss_cold | met |
 | core tail, DAC1, DAC2 and sink currents | within 5 % | -2.03, -2.07, -2.32 and -1.61 % (DAC2 +2.73 % at ff_cold) | ss_hot | met |
@@ -215,8 +216,7 @@ schematics, eam_core extracted):
   both 8 um / 4 um lv nmos for matching. The branch's gates put about 8 pF on NK, which the
   master diode recovers with a time constant of about 30 ns, so the charge that they release when
   the branch switches on at EN is taken back by a dummy gate switched with ENH at the same moment.
-  A 3 pF capacitor holds the branch cascode's gate line against the same kick. The branch sits
-  under an hv cascode and feeds a cascoded
+  The branch sits under an hv cascode and feeds a cascoded
   hv pmos mirror on VBIAS1 (L = 1 um), whose outputs drive the NB diode and the B target. VDD12
   has no room for a cascoded mirror at ss, and VBIAS1 has about 1.2 V for it. The NB diode is six
   tail units under an hv cascode that holds their drain at the pair emitters' level, and an hv
@@ -241,7 +241,7 @@ schematics, eam_core extracted):
   amplifier's output at a preset level below its lowest operating point, and feeds a few
   microamps through the error pair's mirror diode. HSEQE then closes the pass from the tail
   actuator onto NIT. From the settled disabled state B therefore restarts above its final level
-  and falls at most 6.2 mV below it after EN at the four corners (`b_dip`). At the low rail
+  and falls at most 6.3 mV below it after EN at the four corners (`b_dip`). At the low rail
   crossing (VBIAS1 2.375 V, VBIAS2 1.785 V) it falls up to 106 mV below it (ff_cold), while every
   npn13G2 stays within 1.37 V of VCE (`signoff sim signoff/soutx.toml stress --at vdd=2.375 --at
   vbias2=1.785` at tt, ss_hot and ff_cold, 2026-12-22). At disable a local inverter of ENH pulls
