@@ -13,6 +13,11 @@ xdut inp inn out1 out2 en t1_3 t1_2 t1_1 t1_0 t2_3 t2_2 t2_1 t2_0 iref vbias1 vb
 xload out1 out2 ctl eam_load
 vctl ctl 0 2
 
+* starting guesses for the loop's nodes, without which some mismatch samples and rail crossings
+* find no operating point
+.nodeset v(xdut.b1)={vbias2 - 0.45} v(xdut.b2)={vbias2 - 0.45} v(xdut.nit)=0.6 v(xdut.xbias.eout)=1.35
+.nodeset v(xdut.nb)=0.6 v(xdut.hdrg)=0.3
+
 * copy of a 50 Ohm load
 isense 0 rsense 5m
 xrsense rsense 0 0 rppd w=10u l=1.65u
