@@ -6,6 +6,7 @@ EYE_PLOT := build/plots/eye40_tt.png
 JOBS ?= 2
 OUTSIDE := bench/outside.toml
 CROSSING_CASES := ss_cold_low_high,ss_cold_high_low,ff_hot_low,res_bcs_hbt_wcs,res_wcs_hbt_bcs
+CROSSING_CASES := $(CROSSING_CASES),ss_hot_res_bcs,ss_hot_passives_bcs,ss_hot_low_high_passives_bcs,ss_cold_low_high_res_bcs
 CROSSING_BENCHES := blevel lstb bloop idle eye40 stab trim
 POWERUP_CORNERS := tt,ss_cold,ff_cold
 POWERUP_SUPPORTED := --at sequence=1,2,3

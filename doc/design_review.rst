@@ -525,3 +525,9 @@ Cases found by running the built IP outside its sign-off benches.
      - Dummy gate on NK switched with the branch.
      - own row ``enable_time_crossings``; ``enable_time``
      - fixed: 17.7 ns
+   * - B3
+     - ss_hot, 2.375 V / 1.785 V, rppd and cmim bcs: eye 0.543 V.
+     - high
+     - None kept: a 1/R tail moves the loss to rppd wcs.
+     - ``make crossings``
+     - open: listed with three attempts

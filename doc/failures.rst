@@ -569,3 +569,18 @@ after 100 ns ramps (``startup``, 0 V at every corner). A dummy pulled down by an
 up by the old lv pmos on EN floated for a moment at EN, and ENH lifted it through the hv device's
 gate to 1.33 V against the lv limit of 1.32 V (``lv_voltage`` and ``powerup_lv_voltage`` at
 ff_cold).
+
+Eye under 0.6 V with fast passives against slow transistors
+-----------------------------------------------------------
+``make crossings`` (2026-12-22, schematics of inbuf, predrv and bias with the drawn eam_core
+extracted) set slow transistors against fast passives and gave 0.543 V at ss_hot with VBIAS1
+2.375 V, VBIAS2 1.785 V and rppd and cmim at bcs, and 0.590 V at ss_cold with those rails and rppd
+at bcs. The swing at the outputs is a tail current mirrored from IREF times an rppd load, and IREF
+does not follow rppd, so the eye follows the rppd sheet: at ss_hot 0.689 V with rppd at wcs and
+0.607 V at bcs. In the sign-off's corners rppd moves with the transistors, which hid it. Three
+attempts on copies of the netlist (``doc/records/passive_crossing/``) did not reach 0.6 V in the
+first case. A tail in proportion to 1/R reached 0.584 V there but took the sign-off's ss_hot
+crossing at 2.375 V / 1.785 V from 0.629 to 0.584 V, half of that correction reached 0.563 V and
+took the core tail to -6.7 % of 9 mA at ss_hot, and more headroom for Q1 changed nothing. Fix:
+open, both cases listed in ``signoff/pending``.
+
