@@ -63,9 +63,9 @@ any time. EN is held low until every rail is in range, or tied to VDD12 if VBIAS
 more than 1 V. The sign-off's `powerup_sequence` bench ramps the rails in 10 us, together with EN
 low and then rising, together with EN tied, and with VBIAS1 1.5 V ahead and EN low. At the four
 corners every npn13G2 stays within 1.302 V of VCE (ss_cold, Q1 at the end of VBIAS1's ramp with
-VBIAS1 1.5 V ahead), every lv MOS within 1.297 V (ff_cold, a DAC2 switch at EN after that
-sequence), and no current flows forward through the EAM (`signoff sim signoff/soutx.toml
-powerup_sequence`, 2026-12-21, schematics with the drawn core extracted). While disabled, and once
+VBIAS1 1.5 V ahead), every lv MOS within 1.296 V (ff_cold, a DAC2 switch at EN with the rails
+together), and no current flows forward through the EAM (the final `.ci/run`, 2026-12-22,
+schematics with the drawn core extracted). While disabled, and once
 VBIAS1 leads VBIAS2 by more than a threshold, an lv pmos diode holds the parking level within two
 VSG of VBIAS1, so that B follows VBIAS1 when it leads. An hv pmos whose gate is VBIAS2 switches
 that clamp, so at the rails' own range it acts only where VBIAS1 leads most, and B then parks
@@ -84,25 +84,25 @@ is `doc/powerup.rst`.
 
 The DACs restore the junction's mean reverse bias at 2 mA of photocurrent to its value with no
 photocurrent and both DACs at code 0. The `trim` bench finds the codes at each corner (`.ci/run`
-on 2026-12-21, schematics with the drawn core extracted):
+on 2026-12-22, schematics with the drawn core extracted):
 
 | corner | T1 | T2 | residual |
 |---|---|---|---|
 | tt | 3 | 14 | 0.15 mV |
 | ss_hot | 3 | 15 | 1.48 mV |
-| ss_cold | 0 | 13 | 0.13 mV |
-| ff_cold | 6 | 15 | 0.26 mV |
+| ss_cold | 0 | 13 | 0.16 mV |
+| ff_cold | 6 | 15 | 0.25 mV |
 
 Over the T2 range from 0 to 15, Q2's collector-base junction is most forward at T2 = 15 with 2 mA
-of photocurrent: 0.23 to 0.31 V in the eight stress runs, and 0.312 V at ss_cold with VBIAS2 =
+of photocurrent: 0.24 to 0.31 V in the eight stress runs, and 0.310 V at ss_cold with VBIAS2 =
 1.615 V, just past the 0.3 V of `vcb_forward`. We read these from B2 and OUT2 between 40 and 49.4
-ns of the `stress` runs of the final `.ci/run` (2026-12-21, schematics with the drawn core
+ns of the `stress` runs of the final `.ci/run` (2026-12-22, schematics with the drawn core
 extracted). The trim search picks T2 = 13 at that corner (the table above), and we have not run
 the stress sequence at that code.
 
 ## Results
 
-The figures come from `signoff run signoff/soutx.toml` on 2026-12-21, in the final `.ci/run` on a
+The figures come from `signoff run signoff/soutx.toml` on 2026-12-22, in the final `.ci/run` on a
 clean clone. The `enable` bench runs 260 ns: EN rises at 1.5 ns, PRBS7 runs from 6 to 26 ns and
 from 251.5 to 261.5 ns with a balanced input between, and the eye of the PRBS7 period that starts
 at each bit after EN is held against that of the last period. Between the two windows the eye is
@@ -117,16 +117,16 @@ The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | eye height, 40 Gb/s, 2 mA photocurrent | >= 0.6 V | 0.689 V (0.796 V at tt) | ss_hot | met |
-| eye height, 5 mismatch samples | >= 0.6 V | 0.771 V | tt, sample 2 | met |
+| eye height, 5 mismatch samples | >= 0.6 V | 0.762 V | tt, sample 2 | met |
 | eye width, 40 Gb/s | >= 0.6 UI | 0.929 UI | ss_hot | met |
 | junction drift over 31 identical bits | <= 20 mV | 4.44 mV | tt | met |
-| peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.460 V | ff_cold, VBIAS2 = 1.615 V | met |
-| total power | <= 110 mW | 69.4 mW | tt | met |
+| peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.458 V | ff_cold, VBIAS2 = 1.615 V | met |
+| total power | <= 110 mW | 69.6 mW | tt | met |
 | disabled current at 95 C | <= 200 uA | 181 uA | ff_cold | met |
 | enable to an eye within 5 % of its final height | <= 20 ns | 15.6 ns | ss_cold | met |
 | bit errors at tt / every corner | 0 | 0 | all | met |
 | ringing 1 to 3 ns after a kick | <= 5 mV | 0.0034 mV | ss_cold | met |
-| B-level loop overshoot | <= 20 % | 0.81 % | ff_cold | met |
+| B-level loop overshoot | <= 20 % | 0.78 % | ff_cold | met |
 | junction step after power-up | >= 0.6 V | 0.785 V | ff_cold | met |
 | model eye height against the transistors' | <= 10 % | 4.08 % (model 0.763 V, transistors 0.796 V) | tt | met |
 | bandwidth (stretch) | >= 30 GHz | 17.9 GHz (26.0 GHz at tt, 20.0 at ss_cold, 65.3 at ff_cold) | ss_hot | missed, printed only |
@@ -136,26 +136,26 @@ The project's own rows (rail crossings given as VBIAS1 / VBIAS2):
 
 | row | bound | worst figure | where | status |
 |---|---|---|---|---|
-| eye height at the four rail crossings | >= 0.6 V | 0.629 V | ss_hot, 2.375 V / 1.785 V | met |
+| eye height at the four rail crossings, last period of `enable` | >= 0.6 V | 0.645 V | ss_hot, 2.375 V / 1.785 V | met |
 | bit errors at the four rail crossings | 0 | 0 | all | met |
-| eye height, 5 mismatch samples at the low crossing | >= 0.6 V | 0.636 V | ss_cold, 2.375 V / 1.785 V, sample 2 | met |
+| eye height, 5 mismatch samples at the low crossing | >= 0.6 V | 0.626 V | ss_cold, 2.375 V / 1.785 V, sample 2 | met |
 | bit errors, 5 mismatch samples at the low crossing | 0 | 0 | ss_cold, 2.375 V / 1.785 V | met |
-| B level against VBIAS2 - 0.45 V at the rail crossings | -50 to 0 mV | -37.3 mV | ss_hot, 2.625 V / 1.785 V | met |
-| B level, 5 mismatch samples at the rail crossings of ss_cold and ff_cold | -50 to 0 mV | -28.1 mV | ss_cold, 2.625 V / 1.785 V, sample 5 | met |
-| B-level loop DC gain, phase and gain margin | >= 25 dB, 60 deg, 10 dB | 50.1 dB, 60.7 deg, 20.0 dB | ss_cold low crossing; ff_cold 2.625 V / 1.615 V | met |
+| B level against VBIAS2 - 0.45 V at the rail crossings | -50 to 0 mV | -38.1 mV | ss_hot, 2.625 V / 1.785 V | met |
+| B level, 5 mismatch samples at the rail crossings of ss_cold and ff_cold | -50 to 0 mV | -28.6 to -14.3 mV | -14.3 mV at ff_cold, 2.375 V / 1.615 V, sample 3 | met |
+| B-level loop DC gain, phase and gain margin | >= 25 dB, 60 deg, 10 dB | 45.6 dB, 61.0 deg, 20.0 dB | ss_cold low crossing; ff_cold 2.625 V / 1.615 V | met |
 | enable to an eye within 5 % of its final height at the rail crossings | <= 20 ns | 17.7 ns | tt, 2.625 V / 1.615 V | met |
-| lowest B after EN below its final level | <= 50 mV | 24.4 mV | ss_cold | met |
-| ringing 20 to 30 ns after a common-mode step | <= 5 mV | 0.081 mV | ss_cold | met |
+| lowest B after EN below its final level | <= 50 mV | 6.3 mV | ss_cold | met |
+| ringing 20 to 30 ns after a common-mode step | <= 5 mV | 0.080 mV | ss_cold | met |
 | core tail, DAC1, DAC2 and sink currents | within 5 % | -2.03, -2.07, -2.32 and -1.61 % (DAC2 +2.73 % at ff_cold) | ss_hot | met |
 | capacitance DAC1 and DAC2 add to their outputs | <= 10 fF | 8.03 and 8.49 fF | ff_cold, ss_hot | met |
 | junction bias left after the trim search | <= 10 mV | 1.48 mV | ss_hot | met |
-| forward VCB of any npn13G2 in the stress sequence | <= 0.3 V | 0.703 V | ss_hot, VBIAS2 = 1.785 V | out of reach (pending) |
-| voltage across any lv MOS in the stress sequence | <= 1.32 V | 1.312 V | ss_hot, VBIAS2 = 1.785 V | met |
+| forward VCB of any npn13G2 in the stress sequence | <= 0.3 V | 0.721 V | ss_hot, VBIAS2 = 1.785 V | out of reach (pending) |
+| voltage across any lv MOS in the stress sequence | <= 1.32 V | 1.312 V | ff_cold, VBIAS2 = 1.785 V | met |
 | VCE of any npn13G2, disabled, 95 C, 0 and 2 mA | <= 1.5 V | 1.214 V | ff_cold | met |
-| VCE of any npn13G2, disabled for 5, 15 or 40 ns and enabled again, both VBIAS2 extremes | <= 1.5 V | 1.401 V | ff_cold, VBIAS2 = 1.615 V, 5 ns | met |
+| VCE of any npn13G2, disabled for 5, 15 or 40 ns and enabled again, both VBIAS2 extremes | <= 1.5 V | 1.387 V | ff_cold, VBIAS2 = 1.615 V, 5 ns | met |
 | voltage across any lv MOS, disabled, 95 C, 0 and 2 mA | <= 1.32 V | 1.26 V | ff_cold | met |
 | VCE of any npn13G2 in the supported power-up | <= 1.5 V | 1.302 V | ss_cold, VBIAS1 1.5 V ahead | met |
-| voltage across any lv MOS in the supported power-up | <= 1.32 V | 1.297 V | ff_cold, VBIAS1 1.5 V ahead | met |
+| voltage across any lv MOS in the supported power-up | <= 1.32 V | 1.296 V | ff_cold, rails together | met |
 | forward current of the EAM in the supported power-up | <= 1 mA | none | all | met |
 
 `vcb_forward` is out of reach by analysis and three recorded attempts (`doc/records/vcb_forward/`).
@@ -199,20 +199,22 @@ power-up row (0.40 to 0.47 V of junction step at the four corners, where the mod
 current falls from 9.37 to 4.87 mA at tt, as `doc/model.rst` records), and the neutralization
 capacitor landing on B1 by LVS.
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-21, commit 4fcd1ae) passed 360 tests, ended
-`signoff run signoff/eam_core.toml` in SIGNOFF PASS and `signoff run signoff/soutx.toml` in SIGNOFF
-OPEN, with `vcb_forward` as its one open row, and wrote the datasheet into `build/datasheet/`, equal
-to the committed `doc/datasheet.rst`. It took 15 minutes 1 second of wall time on 8 cores and 81
-minutes of CPU time (81 min 14 s user, 18 s system), within the 120 CPU-minutes that we allow. By
-that CPU time, a 2-core machine would need about 45 minutes. The soutx spec check took 582 s of that
-wall time, and the two planted faults 49 s. An earlier clean-clone run of the same circuit (commit
-3ef1e40) gave the same figures in 13 minutes 49 seconds and 74 CPU-minutes. Those clones had no lock
-beside them, so their lock check was not applicable. The project's CI compares the lock. The
-committed `doc/datasheet.rst` was written by `make datasheet` from the reports of the earlier run,
-after `make bondwire` had been run again on them.
+`.ci/run` on a clean clone with an empty HOME (2026-12-22, commit 5c165c9, the circuit and benches
+of this README) passed 372 tests, ended `signoff run signoff/eam_core.toml` in SIGNOFF PASS and
+`signoff run signoff/soutx.toml` in SIGNOFF OPEN, with `vcb_forward` as its one open row, and
+wrote the datasheet into `build/datasheet/`, from whose reports the committed `doc/datasheet.rst`
+was written by `make datasheet`. It took 23 minutes 9 seconds of wall time on 8 cores and 8952
+CPU-seconds (8899 s user, 53 s system). One reference unit (`cpu-reference/measure` of the shared
+set-up) took 8.67 CPU-seconds on that machine, so the run cost 1032 units, far over the sign-off's
+ceiling of 450 units, and it is listed in `signoff/pending`. Under the eight parallel runs each
+ngspice process took about 1.5 times its CPU time on the idle machine. The soutx spec check took
+1073 s of the wall time, and by the run folders' times the `enable` bench's 20 runs took 3030 s of
+CPU time, `stress` 1582 s, `eye40` 955 s, `trim` 556 s, `blevel` 506 s and `reenable` 412 s. The
+lock check was not applicable in the clone, which has no lock beside it. The project's CI compares
+the lock.
 
 The 40 Gb/s eye across the junction at tt with 2 mA of photocurrent, as `make datasheet` drew it
-from the reports of `signoff run signoff/soutx.toml` on 2026-12-21 (inbuf, predrv and bias as
+from the reports of `signoff run signoff/soutx.toml` on 2026-12-22 (inbuf, predrv and bias as
 schematics, eam_core extracted):
 
 ![40 Gb/s eye across the junction at tt, 2 mA photocurrent](doc/plots/datasheet_eye40_tt.png)
@@ -260,7 +262,7 @@ schematics, eam_core extracted):
   Every enable therefore starts with the header open, however short the disable. The preset of the
   error amplifier's output settles over microseconds, so after a disable of 5 to 40 ns the tail
   restarts near its enabled level and B falls up to 93 mV below its level 20 ns after EN (ss_hot),
-  while every npn13G2 stays within 1.41 V of VCE (`vce_reenable`).
+  while every npn13G2 stays within 1.39 V of VCE (`vce_reenable`).
 - When disabled, the follower bases are parked at VPARK, a copy of the B target one VBE up, and
   microamp keepers from the always-on NK line hold every emitter node. The parking clamp of
   "Power-up and trim" holds VPARK within two VSG of VBIAS1 once VBIAS1 leads, so B parks 0.17 to
