@@ -518,7 +518,7 @@ Cases found by running the built IP outside its sign-off benches.
      - high
      - HXF reset while disabled, standing share in the error mirror.
      - own row ``vce_reenable``
-     - fixed: 1.40 V
+     - fixed: 1.39 V
    * - B2
      - The eye at ss_hot was 6 % above its final height 21 ns after EN.
      - high

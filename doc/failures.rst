@@ -542,7 +542,7 @@ about 0.4 V. Fix: an hv pmos on ENH pulls HXF to VBIAS1 while disabled (2.29 V b
 error pair still reached 1.52 V after 15 ns at ff_cold with VBIAS2 = 1.785 V, because its mirror
 diode floated up towards VBIAS1 while NB ramped and B ran below the B target. Fix: each side of the
 mirror carries one master unit from NK while EN is high, which holds the diode side near its
-operating level (1.40 V at worst, on a predriver follower at ff_cold with VBIAS2 = 1.615 V). B still
+operating level (1.39 V at worst, on a predriver follower at ff_cold with VBIAS2 = 1.615 V). B still
 falls up to 93 mV below its level 20 ns after EN at ss_hot after such a disable, because the preset
 of the error amplifier's output settles over microseconds.
 

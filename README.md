@@ -204,8 +204,8 @@ of this README) passed 372 tests, ended `signoff run signoff/eam_core.toml` in S
 `signoff run signoff/soutx.toml` in SIGNOFF OPEN, with `vcb_forward` as its one open row, and
 wrote the datasheet into `build/datasheet/`, from whose reports the committed `doc/datasheet.rst`
 was written by `make datasheet`. It took 23 minutes 9 seconds of wall time on 8 cores and 8952
-CPU-seconds (8899 s user, 53 s system). One reference unit (`cpu-reference/measure` of the shared
-set-up) took 8.67 CPU-seconds on that machine, so the run cost 1032 units, far over the sign-off's
+CPU-seconds (8899 s user, 53 s system). One reference unit, a run of the fixed reference deck in which
+the budget is counted, took 8.67 CPU-seconds on that machine, so the run cost 1032 units, far over the sign-off's
 ceiling of 450 units, and it is listed in `signoff/pending`. Under the eight parallel runs each
 ngspice process took about 1.5 times its CPU time on the idle machine. The soutx spec check took
 1073 s of the wall time, and by the run folders' times the `enable` bench's 20 runs took 3030 s of
