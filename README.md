@@ -201,17 +201,19 @@ capacitor landing on B1 by LVS.
 
 `.ci/run` on a clean clone with an empty HOME (2026-12-22, commit 5c165c9, the circuit and benches
 of this README) passed 372 tests, ended `signoff run signoff/eam_core.toml` in SIGNOFF PASS and
-`signoff run signoff/soutx.toml` in SIGNOFF OPEN, with `vcb_forward` as its one open row, and
-wrote the datasheet into `build/datasheet/`, from whose reports the committed `doc/datasheet.rst`
-was written by `make datasheet`. It took 23 minutes 9 seconds of wall time on 8 cores and 8952
-CPU-seconds (8899 s user, 53 s system). One reference unit, a run of the fixed reference deck in which
-the budget is counted, took 8.67 CPU-seconds on that machine, so the run cost 1032 units, far over the sign-off's
-ceiling of 450 units, and it is listed in `signoff/pending`. Under the eight parallel runs each
-ngspice process took about 1.5 times its CPU time on the idle machine. The soutx spec check took
-1073 s of the wall time, and by the run folders' times the `enable` bench's 20 runs took 3030 s of
-CPU time, `stress` 1582 s, `eye40` 955 s, `trim` 556 s, `blevel` 506 s and `reenable` 412 s. The
-lock check was not applicable in the clone, which has no lock beside it. The project's CI compares
-the lock.
+`signoff run signoff/soutx.toml` in SIGNOFF OPEN, with `vcb_forward` as its one open row, and wrote
+the datasheet into `build/datasheet/`, from whose reports the committed `doc/datasheet.rst` was
+written by `make datasheet`. It took 23 minutes 9 seconds of wall time on 8 cores and 8952
+CPU-seconds (8899 s user, 53 s system). One reference unit, a run of the fixed reference deck in
+which the budget is counted, took 8.67 CPU-seconds on that machine, so the run cost 1032 units, far
+over the sign-off's ceiling of 450 units, and it is listed in `signoff/pending`. Under the eight
+parallel runs each ngspice process took about 1.5 times its CPU time on the idle machine. The soutx
+spec check took 1073 s of the wall time, and by the run folders' times the `enable` bench's 20 runs
+took 3030 s of CPU time, `stress` 1582 s, `eye40` 955 s, `trim` 556 s, `blevel` 506 s and `reenable`
+412 s. The lock check was not applicable in the clone, which has no lock beside it. The project's CI
+compares the lock. A second clean-clone run on the commit that recorded these figures (5448417,
+README, pending list and datasheet only) gave the same figures in 21 minutes 43 seconds and 8270
+CPU-seconds, 954 units.
 
 The 40 Gb/s eye across the junction at tt with 2 mA of photocurrent, as `make datasheet` drew it
 from the reports of `signoff run signoff/soutx.toml` on 2026-12-22 (inbuf, predrv and bias as
@@ -225,7 +227,7 @@ schematics, eam_core extracted):
 
 - Every current comes from IREF through a master diode and a 0.6 mA branch of twelve master units,
   both 8 um / 4 um lv nmos for matching. The branch's gates put about 8 pF on NK, which the
-  master diode recovers with a time constant of about 30 ns, so the charge that they release when
+  master diode recovers over some 30 to 50 ns, so the charge that they release when
   the branch switches on at EN is taken back by a dummy gate switched with ENH at the same moment.
   The branch sits under an hv cascode and feeds a cascoded
   hv pmos mirror on VBIAS1 (L = 1 um), whose outputs drive the NB diode and the B target. VDD12
@@ -254,7 +256,7 @@ schematics, eam_core extracted):
   actuator onto NIT. From the settled disabled state B therefore restarts above its final level
   and falls at most 6.3 mV below it after EN at the four corners (`b_dip`). At the low rail
   crossing (VBIAS1 2.375 V, VBIAS2 1.785 V) it falls up to 106 mV below it (ff_cold), while every
-  npn13G2 stays within 1.37 V of VCE (`signoff sim signoff/soutx.toml stress --at vdd=2.375 --at
+  npn13G2 stays within 1.36 V of VCE (`signoff sim signoff/soutx.toml stress --at vdd=2.375 --at
   vbias2=1.785` at tt, ss_hot and ff_cold, 2026-12-22). At disable a local inverter of ENH pulls
   NIT down and opens the pass at once, the header gate returns to VBIAS1, the header actuator's
   100 ns low-pass node HXF is pulled to VBIAS1 within nanoseconds, and the NB follower's gate is
