@@ -17,13 +17,45 @@ WHOLE_IP = """* The cells of bench {bench}
 CONFIG = """
 [[corner]]
 name = "tt"
+process = "tt"
 vdd = 2.5
+temp = 27
 params = {vbias2 = 1.7, vdd12 = 1.2}
 
 [[corner]]
 name = "ss_cold"
+process = "ss"
 vdd = 2.375
+temp = 0
+res = "wcs"
 params = {vbias2 = 1.615, vdd12 = 1.14}
+
+[[corner]]
+name = "ss_cold_low_high"
+process = "ss"
+vdd = 2.375
+temp = 0
+params = {vbias2 = 1.785, vdd12 = 1.14}
+
+[[corner]]
+name = "ff_hot_low"
+process = "ff"
+vdd = 2.375
+temp = 95
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+params = {vbias2 = 1.615, vdd12 = 1.14}
+
+[[corner]]
+name = "res_bcs_hbt_wcs"
+process = "tt"
+vdd = 2.5
+temp = 27
+res = "bcs"
+cap = "wcs"
+hbt = "wcs"
+params = {vbias2 = 1.7, vdd12 = 1.2}
 
 [[spec]]
 name = "eye_height"
@@ -43,7 +75,8 @@ figure = "powerup_sequence.vce_max_v"
 max = 1.5
 unit = "V"
 """
-CORNERS = {"tt": (2.5, 1.7), "ss_cold": (2.375, 1.615)}
+CORNERS = {"tt": (2.5, 1.7), "ss_cold": (2.375, 1.615), "ss_cold_low_high": (2.375, 1.785),
+           "ff_hot_low": (2.375, 1.615), "res_bcs_hbt_wcs": (2.5, 1.7)}
 
 
 @pytest.fixture(name="config")
@@ -92,6 +125,21 @@ def test_document_lists_failures(tmp_path, config):
     assert "errors=0" not in text
     assert "ss_cold_low_high: 0.65" not in text
     assert "``make crossings``" in text
+    rows = [line.split() for line in text.splitlines() if line.startswith(("ff_hot_low ", "res_bcs_hbt_wcs "))]
+    assert rows[:2] == [["ff_hot_low", "ff", "95", "C", "2.375", "V", "1.615", "V", "bcs", "bcs", "bcs"],
+                    ["res_bcs_hbt_wcs", "tt", "27", "C", "2.5", "V", "1.7", "V", "bcs", "wcs", "wcs"]]
+
+
+def test_case_missing_from_the_configuration_fails(tmp_path, config, capsys):
+    values = write_values(tmp_path / "values.csv", ["eye_height,missing_case,0.7,V"])
+    write_cells(tmp_path, "eye40", ["missing_case"])
+    log = tmp_path / "sim.log"
+    log.write_text("")
+    out = tmp_path / "crossings.rst"
+    assert record.main(["crossings", "--config", str(config), "--values", str(values), "--log", str(log),
+                        "--command", "make crossings", "--out", str(out)]) == 1
+    assert "no corner missing_case" in capsys.readouterr().err
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("order", [1, -1])
