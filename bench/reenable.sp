@@ -8,7 +8,7 @@ reenable: the settled IP disabled for off ns and enabled again, static input, 2 
 * SEQUENCE
 * EN falls at 1 ns and rises again off ns later
 .param off=5
-.param rise={off * 1n + 1.0123n}
+.param rise={off * 1n + 1n}
 vens ens 0 pwl(0 {vdd12} 1n {vdd12} 1.05n 0 {rise} 0 {rise + 50p} {vdd12})
 ren ens en 200
 
