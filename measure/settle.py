@@ -35,20 +35,10 @@ def windows_of(texts):
     return windows
 
 
-def heights(time, values, levels, starts, delay, centre, t0, ui):
+def heights(time, values, levels, starts, centre, t0, ui):
     """Eye height of the period of bits starting at each of starts, at its own best phase."""
-    first, last = starts[0], starts[-1] + PERIOD
-    bits = np.arange(first, last)
-    phases = centre + (np.arange(common.STEPS) / common.STEPS - 0.5) * ui
-    samples = common.sample(time, values, common.bit_times(bits, 0.0, t0, ui)[:, None] + phases[None, :])
-    ones = levels[bits] == 1
-    low = np.where(ones[:, None], samples, np.inf)
-    high = np.where(ones[:, None], -np.inf, samples)
-    views = np.lib.stride_tricks.sliding_window_view
-    offsets = starts - first
-    lowest = views(low, PERIOD, axis=0).min(axis=-1)[offsets]
-    highest = views(high, PERIOD, axis=0).max(axis=-1)[offsets]
-    return (lowest - highest).max(axis=1)
+    return np.array([common.best_phase(time, values, levels[start:start + PERIOD], np.arange(start, start + PERIOD),
+                                       t0, ui, centre)[1] for start in starts])
 
 
 def measure(args):
@@ -84,7 +74,7 @@ def measure(args):
     if len(readable) < 2 or readable[-1][-1] != final:
         raise MeasureError("no PRBS7 period after EN before the last window")
     starts = np.concatenate(readable)
-    found = np.concatenate([heights(time, values, levels, chunk, eye.delay, eye.centre, args.t0, ui)
+    found = np.concatenate([heights(time, values, levels, chunk, eye.centre, args.t0, ui)
                             for chunk in readable])
     height = found[-1]
     if not height > 0:
