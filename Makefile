@@ -16,7 +16,7 @@ POWERUP_RUNS := supported fast slow
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 SIGNOFF_VALUES := build/signoff/soutx/spec/values.csv
 
-.PHONY: all eye tables sources probes layout extracted model bench-inputs rebuilt test check clean crossings powerup-staggered prbs15 bondwire datasheet
+.PHONY: all eye tables sources probes layout extracted model bench-inputs rebuilt test check clean crossings powerup-staggered prbs15 bondwire datasheet records-text
 
 all: check
 
@@ -119,6 +119,11 @@ bondwire: bench-inputs
 		> build/bondwire/sim.log 2>&1; status=$$?; cat build/bondwire/sim.log; \
 		$(PYTHON) -m measure.model_record bondwire --run build/bondwire/run --log build/bondwire/sim.log \
 		--corners $$corners --report $(SIGNOFF_VALUES) --command "make bondwire" --out doc/bondwire.rst && exit $$status
+
+# doc/crossings.rst and doc/powerup.rst written again from their tables with the generator's text, without a run
+records-text:
+	$(PYTHON) -m measure.record crossings --config $(OUTSIDE) --rewrite --out doc/crossings.rst
+	$(PYTHON) -m measure.record powerup --config $(OUTSIDE) --rewrite --out doc/powerup.rst
 
 # doc/datasheet.rst and its plots from the last sign-off reports and the records in doc/
 datasheet:

@@ -531,3 +531,10 @@ Cases found by running the built IP outside its sign-off benches.
      - None kept: a 1/R tail moves the loss to rppd wcs.
      - ``make crossings``
      - open: listed with three attempts
+   * - B4
+     - Documents allowed VDD12 and IREF after the bias rails, overstressing npn13G2 and lv MOS, and
+       did not say where 200 mVppd holds.
+     - medium
+     - VDD12 and IREF with the rails or ahead, input at the pins.
+     - none
+     - documents only

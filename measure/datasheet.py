@@ -636,7 +636,8 @@ def crossings_section(entries, path, runs, pending):
 
 SEQUENCE_ROWS = ("powerup_vce", "powerup_lv_voltage", "powerup_eam_forward")  # the sign-off's rows of the supported sequence
 SUPPORTED_SEQUENCE = [
-    "VDD12 and IREF at any time",
+    "VDD12 and IREF come up with VBIAS1 and VBIAS2 or ahead of them. "
+    "With VDD12 or IREF later than the bias rails, npn13G2 VCE and lv MOS voltages exceed their limits.",
     f"VBIAS1 - VBIAS2 between 0 and {record.MAX_LEAD:g} V at every instant, so that the rails ramp together and "
     "VBIAS1 is never behind",
     f"ramps of {record.duration(record.SLOWEST_RAMP)} or slower",

@@ -49,7 +49,8 @@ Power-up
 The IP takes three rails, VBIAS1, VBIAS2 and VDD12, and the reference current IREF, which may come
 from supplies that do not rise together. The supported power-up sequence is:
 
-- VDD12 and IREF at any time
+- VDD12 and IREF come up with VBIAS1 and VBIAS2 or ahead of them. With VDD12 or IREF later than
+  the bias rails, npn13G2 VCE and lv MOS voltages exceed their limits.
 - VBIAS1 - VBIAS2 between 0 and 1.5 V at every instant, so that the rails ramp together and VBIAS1
   is never behind
 - ramps of 10 us or slower
@@ -145,6 +146,44 @@ def values_of(path, rows, netlists=None):
         if netlists is not None:
             netlists[line["row"], line["where"]] = line.get("netlist")
     return found
+
+
+def table_of(path, rows):
+    """The values, sources, command and date of a record's own table, as write_table wrote them."""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not lines or any(list(line) != COLUMNS for line in lines[:1]):
+        raise MeasureError(f"{path}: not a record table")
+    values, sources = [], {}
+    for line in lines:
+        if line["row"] not in rows:
+            raise MeasureError(f"{path}: unknown row {line['row']!r}")
+        try:
+            value = float(line["value"]) if line["value"] else math.nan
+        except ValueError:
+            raise MeasureError(f"{path}: value {line['value']!r} of {line['row']} at {line['where']}") from None
+        values.append((rows[line["row"]], line["where"], value))
+        sources[line["row"], line["where"]] = line["source"]
+    runs = {(line["command"], line["date"]) for line in lines}
+    if len(runs) != 1:
+        raise MeasureError(f"{path}: {len(runs)} runs in one table")
+    return values, sources, *runs.pop()
+
+
+def messages_of(document):
+    """The messages of the run's log that a document lists under Failures."""
+    try:
+        text = Path(document).read_text()
+    except OSError as error:
+        raise MeasureError(f"{document}: {error.strerror}") from None
+    _, found, failures = text.partition("\nFailures\n--------\n")
+    if not found:
+        raise MeasureError(f"{document}: no section Failures")
+    failures = failures.partition("\nSequence\n--------\n")[0]
+    return [line[4:-2] for line in failures.splitlines() if line.startswith("- ``") and line.endswith("``")]
 
 
 def sources_of(values, netlists, spec, decks):
@@ -479,44 +518,61 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.record", description="Record a run outside CI as a document.")
     parser.add_argument("kind", choices=["crossings", "powerup"])
     parser.add_argument("--config", required=True)
-    parser.add_argument("--values", required=True, action="append", help="spec/values.csv of a run (once for each run)")
-    parser.add_argument("--log", required=True, action="append", help="what signoff sim printed (once for each run)")
-    parser.add_argument("--command", required=True)
+    parser.add_argument("--values", action="append", help="spec/values.csv of a run (once for each run)")
+    parser.add_argument("--log", action="append", help="what signoff sim printed (once for each run)")
+    parser.add_argument("--command")
     parser.add_argument("--out", required=True)
     parser.add_argument("--table", help="CSV of the figures (default: records/KIND.csv beside the document)")
     parser.add_argument("--date", help="date of the run, YYYY-MM-DD (default: today, UTC)")
+    parser.add_argument("--rewrite", action="store_true",
+                        help="write the document again from its table, with this generator's text and without a run; "
+                             "the messages of the run's log are those that the document lists")
     arguments = parser.parse_args(argv)
     table = arguments.table or Path(arguments.out).parent / "records" / f"{arguments.kind}.csv"
+    given = [name for name in ("values", "log", "command", "date") if getattr(arguments, name)]
+    if arguments.rewrite and given:
+        parser.error(f"--rewrite takes the run from the table, not from --{', --'.join(given)}")
+    if not arguments.rewrite and not (arguments.values and arguments.log and arguments.command):
+        parser.error("--values, --log and --command are required without --rewrite")
     try:
         rows, decks = rows_of(arguments.config), decks_of(arguments.config)
-        values, sources = [], {}
-        for path in arguments.values:
-            netlists = {}
-            found = values_of(path, rows, netlists)
-            sources.update(sources_of(found, netlists, Path(path).parent, decks))
-            values += found
-        printed = []
-        for path in arguments.log:
-            try:
-                printed += Path(path).read_text().splitlines()
-            except OSError as error:
-                raise MeasureError(f"{path}: {error.strerror}") from None
-        messages = [line.strip() for line in printed
-                    if TROUBLE.search(line) and not line.startswith("row ") and not FIGURES.match(line.strip())]
-        date = arguments.date or datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-        if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", date):
-            raise MeasureError(f"date {date!r} is not YYYY-MM-DD")
+        if arguments.rewrite:
+            values, sources, command, date = table_of(table, rows)
+            messages = messages_of(arguments.out)
+        else:
+            values, sources, messages, command, date = run_of(arguments, rows, decks)
         corners = corners_of(arguments.config) if arguments.kind == "powerup" else None
         cases = cases_of(arguments.config, values) if arguments.kind == "crossings" else ()
-        text = document(arguments.kind, values, messages, arguments.command, date, corners, cases)
+        text = document(arguments.kind, values, messages, command, date, corners, cases)
         Path(arguments.out).write_text(text)
-        write_table(table, arguments.kind, values, sources, arguments.command, date)
+        write_table(table, arguments.kind, values, sources, command, date)
     except (MeasureError, OSError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1
     print(f"record: {len(values)} values to {arguments.out} and {table}")
     return 0
 
+
+def run_of(arguments, rows, decks):
+    """The values, sources, log messages, command and date of the runs that the arguments name."""
+    values, sources = [], {}
+    for path in arguments.values:
+        netlists = {}
+        found = values_of(path, rows, netlists)
+        sources.update(sources_of(found, netlists, Path(path).parent, decks))
+        values += found
+    printed = []
+    for path in arguments.log:
+        try:
+            printed += Path(path).read_text().splitlines()
+        except OSError as error:
+            raise MeasureError(f"{path}: {error.strerror}") from None
+    messages = [line.strip() for line in printed
+                if TROUBLE.search(line) and not line.startswith("row ") and not FIGURES.match(line.strip())]
+    date = arguments.date or datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", date):
+        raise MeasureError(f"date {date!r} is not YYYY-MM-DD")
+    return values, sources, messages, arguments.command, date
 
 if __name__ == "__main__":
     sys.exit(main())

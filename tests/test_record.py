@@ -378,3 +378,77 @@ def test_rule_summary_of_a_run_without_settings_fails(tmp_path, config):
     values = record.values_of(write_values(tmp_path / "values.csv", ["powerup_vce,tt,1.2,V"]), record.rows_of(config))
     with pytest.raises(record.MeasureError, match="not a power-up run"):
         record.rule_summary(values, CORNERS)
+
+
+# WRITTEN AGAIN FROM THE TABLE
+
+def recorded(tmp_path, config, message=""):
+    """A crossings record made from a run whose log printed a message, in tmp_path/doc."""
+    values = write_values(tmp_path / "values.csv", ["eye_height,tt,0.65,V", "eye_height,ff_hot_low,none,V"])
+    write_cells(tmp_path, "eye40", ["tt", "ff_hot_low"])
+    log = tmp_path / "sim.log"
+    log.write_text(message)
+    out = tmp_path / "doc" / "crossings.rst"
+    out.parent.mkdir()
+    assert record.main(["crossings", "--config", str(config), "--values", str(values), "--log", str(log),
+                        "--command", "make crossings", "--date", "2026-12-21", "--out", str(out)]) == 0
+    return out
+
+
+@pytest.mark.parametrize("message", ["", "eye40 ff_hot_low: ngspice: Error: timestep too small\n"])
+def test_rewrite_gives_the_same_record(tmp_path, config, message):
+    out = recorded(tmp_path, config, message)
+    first, table = out.read_text(), (out.parent / "records" / "crossings.csv").read_text()
+    out.write_text(first.replace("The sign-off corners", "Old words"))
+    assert record.main(["crossings", "--config", str(config), "--rewrite", "--out", str(out)]) == 0
+    assert out.read_text() == first
+    assert (out.parent / "records" / "crossings.csv").read_text() == table
+    assert ("timestep too small" in first) == bool(message)
+
+
+def test_rewrite_of_the_powerup_record(tmp_path, config):
+    out = tmp_path / "doc" / "powerup.rst"
+    out.parent.mkdir()
+    assert record.main(["powerup", "--config", str(config), *runs_of_two_benches(tmp_path),
+                        "--command", "make powerup-staggered", "--date", "2026-12-21", "--out", str(out)]) == 0
+    first = out.read_text()
+    assert record.main(["powerup", "--config", str(config), "--rewrite", "--out", str(out)]) == 0
+    assert out.read_text() == first
+    assert "VDD12 and IREF come up with VBIAS1 and VBIAS2 or ahead of them." in first
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("two runs", "2 runs in one table"),
+    ("unknown row", "unknown row 'nothing'"),
+    ("bad value", "value 'high'"),
+    ("no table", "crossings.csv"),
+    ("no failures", "no section Failures"),
+])
+def test_rewrite_of_a_damaged_record_fails(tmp_path, config, capsys, damage, message):
+    out = recorded(tmp_path, config)
+    table = out.parent / "records" / "crossings.csv"
+    text = table.read_text()
+    if damage == "two runs":
+        table.write_text(text.replace("2026-12-21", "2026-12-22", 1))
+    elif damage == "unknown row":
+        table.write_text(text.replace("eye_height", "nothing", 1))
+    elif damage == "bad value":
+        table.write_text(text.replace("0.65", "high"))
+    elif damage == "no table":
+        table.unlink()
+    else:
+        out.write_text(out.read_text().replace("Failures\n--------", "Misses\n------"))
+    before = out.read_text()
+    assert record.main(["crossings", "--config", str(config), "--rewrite", "--out", str(out)]) == 1
+    assert message in capsys.readouterr().err
+    assert out.read_text() == before
+
+
+def test_rewrite_takes_no_run(tmp_path, config, capsys):
+    out = recorded(tmp_path, config)
+    with pytest.raises(SystemExit):
+        record.main(["crossings", "--config", str(config), "--rewrite", "--command", "make crossings", "--out", str(out)])
+    assert "not from --command" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        record.main(["crossings", "--config", str(config), "--out", str(out)])
+    assert "required without --rewrite" in capsys.readouterr().err

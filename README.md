@@ -1,14 +1,14 @@
 # soutx
 
 soutx is a DC-coupled differential driver for a lumped GeSi electro-absorption modulator (EAM), a
-hard macro on IHP SG13G2 for a 40 Gb/s NRZ optical transmitter. It takes 200 mVppd from a 50 Ohm
-line and drives the modulator junction through two pads and 200 pH bondwires, while sinking up to
-2 mA of photocurrent. The two 50 Ohm output loads hang from unequal rails (VBIAS1 = 2.5 V, VBIAS2
-= 1.7 V), so the rail difference reverse-biases the junction without a bias-T and the photocurrent
-flows through the loads. Two 4-bit current DACs sink DC current at the outputs to restore the
-junction bias and to correct arm imbalance. The technique follows "70 Gb/s Low-Power DC-Coupled NRZ
-Differential Electro-Absorption Modulator Driver in 55 nm SiGe BiCMOS" (Journal of Lightwave
-Technology, 2019), sections III-C and IV.
+hard macro on IHP SG13G2 for a 40 Gb/s NRZ optical transmitter. It takes 200 mVppd at its pins from
+a 50 Ohm line and drives the modulator junction through two pads and 200 pH bondwires, while sinking
+up to 2 mA of photocurrent. The two 50 Ohm output loads hang from unequal rails (VBIAS1 = 2.5 V,
+VBIAS2 = 1.7 V), so the rail difference reverse-biases the junction without a bias-T and the
+photocurrent flows through the loads. Two 4-bit current DACs sink DC current at the outputs to
+restore the junction bias and to correct arm imbalance. The technique follows "70 Gb/s Low-Power
+DC-Coupled NRZ Differential Electro-Absorption Modulator Driver in 55 nm SiGe BiCMOS" (Journal of
+Lightwave Technology, 2019), sections III-C and IV.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The output stage `eam_core`
 is drawn (`layout/eam_core.py`), passes DRC and LVS, and every bench of the whole IP simulates its
@@ -43,34 +43,35 @@ reports and the records of the runs outside CI.
 
 | pin | direction | level | limits |
 |---|---|---|---|
-| INP, INN | in | common mode VBIAS2 | 200 mVppd differential from a 50 Ohm source; 50 Ohm per side to VBIAS2 on chip; INP - INN > 0 drives the junction to more reverse bias |
+| INP, INN | in | common mode VBIAS2 | 200 mVppd differential at the pins (400 mVppd open-circuit from 50 Ohm a side) with 10 ps edges (0 to 100 %), for which the eye figures hold; 50 Ohm per side to VBIAS2 on chip; INP - INN > 0 drives the junction to more reverse bias |
 | OUT1, OUT2 | out | 2.14 V and 1.41 V mean at tt | OUT1 to the EAM cathode, OUT2 to the anode, each through a 200 pH bondwire into 50 fF of pad and ESD |
 | EN | in | 1.2 V CMOS | high: enabled; at power-up held low until every rail is in range, or tied to VDD12 while VBIAS1 leads VBIAS2 by 1 V at most |
 | T1_3..T1_0, T2_3..T2_0 | in | 1.2 V CMOS | binary trims of DAC1 (LSB 0.1 mA) and DAC2 (LSB 0.4 mA); mid code 8 |
 | IREF | in | 0.52 to 0.65 V over the corners | 50 uA sourced into the pin from VDD12, enabled or not |
 | VBIAS1 | supply | 2.5 V | 2.375 to 2.625 V; at power-up 0 to 1.5 V above VBIAS2 at every instant, in ramps of 10 us or slower |
 | VBIAS2 | supply | 1.7 V | 1.615 to 1.785 V, independently of VBIAS1 |
-| VDD12 | supply | 1.2 V | 1.14 to 1.26 V; VDD12 and IREF may come up at any time |
+| VDD12 | supply | 1.2 V | 1.14 to 1.26 V; VDD12 and IREF come up with VBIAS1 and VBIAS2 or ahead of them. With VDD12 or IREF later than the bias rails, npn13G2 VCE and lv MOS voltages exceed their limits. |
 | VSS | supply | 0 V | |
 
 The temperature range is 0 to 95 C.
 
 ## Power-up and trim
 
-The supported power-up keeps VBIAS1 - VBIAS2 between 0 and 1.5 V at every instant, so the rails
-ramp together with VBIAS1 never behind, in ramps of 10 us or slower. VDD12 and IREF may come up at
-any time. EN is held low until every rail is in range, or tied to VDD12 if VBIAS1 never leads by
-more than 1 V. The sign-off's `powerup_sequence` bench ramps the rails in 10 us, together with EN
-low and then rising, together with EN tied, and with VBIAS1 1.5 V ahead and EN low. At the four
-corners every npn13G2 stays within 1.302 V of VCE (ss_cold, Q1 at the end of VBIAS1's ramp with
-VBIAS1 1.5 V ahead), every lv MOS within 1.296 V (ff_cold, a DAC2 switch at EN with the rails
-together), and no current flows forward through the EAM (the final `.ci/run`, 2026-12-22,
-schematics with the drawn core extracted). While disabled, and once
-VBIAS1 leads VBIAS2 by more than a threshold, an lv pmos diode holds the parking level within two
-VSG of VBIAS1, so that B follows VBIAS1 when it leads. An hv pmos whose gate is VBIAS2 switches
-that clamp, so at the rails' own range it acts only where VBIAS1 leads most, and B then parks
-0.17 V (tt) to 0.41 V (ss_hot, 2.625 V and 1.615 V) above its operating level. Without the clamp,
-VBIAS1 1.5 V ahead took the predriver followers, Q1 and the error pair to 1.70 to 1.86 V.
+The supported power-up keeps VBIAS1 - VBIAS2 between 0 and 1.5 V at every instant, so the rails ramp
+together with VBIAS1 never behind, in ramps of 10 us or slower. VDD12 and IREF come up with VBIAS1
+and VBIAS2 or ahead of them. With VDD12 or IREF later than the bias rails, npn13G2 VCE and lv MOS
+voltages exceed their limits. EN is held low until every rail is in range, or tied to VDD12 if
+VBIAS1 never leads by more than 1 V. The sign-off's `powerup_sequence` bench ramps the rails in 10
+us, together with EN low and then rising, together with EN tied, and with VBIAS1 1.5 V ahead and EN
+low. At the four corners every npn13G2 stays within 1.302 V of VCE (ss_cold, Q1 at the end of
+VBIAS1's ramp with VBIAS1 1.5 V ahead), every lv MOS within 1.296 V (ff_cold, a DAC2 switch at EN
+with the rails together), and no current flows forward through the EAM (the final `.ci/run`,
+2026-12-22, schematics with the drawn core extracted). While disabled, and once VBIAS1 leads VBIAS2
+by more than a threshold, an lv pmos diode holds the parking level within two VSG of VBIAS1, so that
+B follows VBIAS1 when it leads. An hv pmos whose gate is VBIAS2 switches that clamp, so at the
+rails' own range it acts only where VBIAS1 leads most, and B then parks 0.17 V (tt) to 0.41 V
+(ss_hot, 2.625 V and 1.615 V) above its operating level. Without the clamp, VBIAS1 1.5 V ahead took
+the predriver followers, Q1 and the error pair to 1.70 to 1.86 V.
 
 `make powerup-staggered` (2026-12-21, at tt, ss_cold and ff_cold, schematics with the drawn core
 extracted) records what lies outside. VBIAS2 ahead of VBIAS1 forward-biases the EAM through the
@@ -341,6 +342,7 @@ Other targets (those outside CI run `JOBS` ngspice runs at once, 2 unless set, a
 | `make layout` | draws eam_core into `build/gds/` and `doc/plots/eam_core_layout.png` |
 | `make crossings` | each block's shortest bench at the rail, process and passive crossings, outside CI, recorded in `doc/crossings.rst` |
 | `make powerup-staggered` | the supported power-up sequence, and the rails ramped in 100 ns and in 10 us, together or apart in either order, outside CI, recorded in `doc/powerup.rst` |
+| `make records-text` | writes `doc/crossings.rst` and `doc/powerup.rst` again from their tables in `doc/records/`, with the generator's text and the figures and date of their last run, without a run |
 | `make prbs15` | the model, fitted at each corner, on a PRBS15 period at 40 and 50 Gb/s, outside CI, recorded in `doc/prbs15.rst` |
 | `make bondwire` | the model's 40 Gb/s PRBS15 eye with bondwires of 100 to 300 pH, at tt and the worst eye corner of the last sign-off report (every corner without one), outside CI, recorded in `doc/bondwire.rst` |
 | `make tables` | sizing tables and their plots, the mismatch tables included (about one CPU-minute) |
