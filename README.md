@@ -214,7 +214,13 @@ took 3030 s of CPU time, `stress` 1582 s, `eye40` 955 s, `trim` 556 s, `blevel` 
 412 s. The lock check was not applicable in the clone, which has no lock beside it. The project's CI
 compares the lock. A second clean-clone run on the commit that recorded these figures (5448417,
 README, pending list and datasheet only) gave the same figures in 21 minutes 43 seconds and 8270
-CPU-seconds, 954 units.
+CPU-seconds, 954 units. A third run on 762325d (2026-12-22, the same circuit and benches, with the
+power-up and input words of this README and the record generator's rewrite with its tests) passed
+382 tests and gave the same sign-off result. Its values differ from the second run's in one figure,
+`vce_reenable` at ff_cold after 15 ns with VBIAS2 = 1.785 V (1.3694 V against 1.3693 V), because EN
+now rises on a whole nanosecond in `bench/reenable.sp`. It took 22 minutes 55 seconds and 8829
+CPU-seconds (8776 s user, 53 s system), 1022 units of 8.64 s, and its reports write the same
+`doc/datasheet.rst`.
 
 The 40 Gb/s eye across the junction at tt with 2 mA of photocurrent, as `make datasheet` drew it
 from the reports of `signoff run signoff/soutx.toml` on 2026-12-22 (inbuf, predrv and bias as
