@@ -155,7 +155,7 @@ def table_of(path, rows):
             lines = list(csv.DictReader(handle))
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
-    if not lines or any(list(line) != COLUMNS for line in lines[:1]):
+    if not lines or list(lines[0]) != COLUMNS:
         raise MeasureError(f"{path}: not a record table")
     values, sources = [], {}
     for line in lines:
@@ -573,6 +573,7 @@ def run_of(arguments, rows, decks):
     if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", date):
         raise MeasureError(f"date {date!r} is not YYYY-MM-DD")
     return values, sources, messages, arguments.command, date
+
 
 if __name__ == "__main__":
     sys.exit(main())
