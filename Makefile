@@ -16,7 +16,7 @@ POWERUP_RUNS := supported fast slow
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 SIGNOFF_VALUES := build/signoff/soutx/spec/values.csv
 
-.PHONY: all eye tables sources probes layout extracted model bench-inputs rebuilt test check clean crossings powerup-staggered prbs15 bondwire datasheet records-text
+.PHONY: all eye tables sources probes layout extracted model bench-inputs rebuilt test check clean crossings powerup-staggered enable-data prbs15 bondwire datasheet records-text
 
 all: check
 
@@ -102,6 +102,23 @@ powerup-staggered: bench-inputs
 		$(foreach run,$(POWERUP_RUNS),--values build/powerup/$(run)/spec/values.csv --log build/powerup/$(run).log) \
 		--command "make powerup-staggered" --out doc/powerup.rst && exit $$status
 
+# Outside CI: the enable time with PRBS7 throughout, at ff_cold's devices at 95 C over the rail
+# crossings and after a disable of 5 and 40 ns at ss_hot's low crossing, the two benches at once with
+# JOBS runs each, recorded in doc/enable.rst
+enable-data: bench-inputs
+	@mkdir -p build/enable
+	status=0; \
+	signoff sim $(OUTSIDE) enable_data -j $(JOBS) --corner ff_cold --out build/enable/hot \
+		> build/enable/hot.log 2>&1 & hot=$$!; \
+	signoff sim $(OUTSIDE) reenable_data -j $(JOBS) --corner ss_hot --out build/enable/redisable \
+		> build/enable/redisable.log 2>&1 & again=$$!; \
+	wait $$hot || status=1; wait $$again || status=1; \
+	cat build/enable/hot.log build/enable/redisable.log; \
+	$(PYTHON) -m measure.record enable --config $(OUTSIDE) \
+		--values build/enable/hot/spec/values.csv --log build/enable/hot.log \
+		--values build/enable/redisable/spec/values.csv --log build/enable/redisable.log \
+		--command "make enable-data" --out doc/enable.rst && exit $$status
+
 # Outside CI: the model fitted at each corner, then a PRBS15 period at 40 and 50 Gb/s, recorded in doc/prbs15.rst
 prbs15: bench-inputs
 	@mkdir -p build/prbs15
@@ -120,10 +137,11 @@ bondwire: bench-inputs
 		$(PYTHON) -m measure.model_record bondwire --run build/bondwire/run --log build/bondwire/sim.log \
 		--corners $$corners --report $(SIGNOFF_VALUES) --command "make bondwire" --out doc/bondwire.rst && exit $$status
 
-# doc/crossings.rst and doc/powerup.rst written again from their tables with the generator's text, without a run
+# doc/crossings.rst, doc/powerup.rst and doc/enable.rst written again from their tables with the generator's text, without a run
 records-text:
 	$(PYTHON) -m measure.record crossings --config $(OUTSIDE) --rewrite --out doc/crossings.rst
 	$(PYTHON) -m measure.record powerup --config $(OUTSIDE) --rewrite --out doc/powerup.rst
+	$(PYTHON) -m measure.record enable --config $(OUTSIDE) --rewrite --out doc/enable.rst
 
 # doc/datasheet.rst and its plots from the last sign-off reports and the records in doc/
 datasheet:

@@ -15,11 +15,12 @@ xm1d n1 nk vss vss sg13_lv_nmos w=8u l=4u m=3 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xh1 e1 vcn n1 vss sg13_hv_nmos w=20u l=0.45u m=6 as=6p ad=6p ps=40.6u pd=40.6u
 * branch switch
 xhen1 pc enh e1 vss sg13_hv_nmos w=20u l=0.45u as=6p ad=6p ps=40.6u pd=40.6u
-* a gate driven the other way takes back the charge that the branch's gates release onto NK, and
-* switches with ENH as the branch does, because NK recovers over tens of nanoseconds
-xdmpi dd enh vdd12 vdd12 sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xdmni dd enh vss vss sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmd dd nk dd vss sg13_lv_nmos w=32u l=4u as=9.6p ad=9.6p ps=64.6u pd=64.6u
+* the NK mirrors that switch with EN release charge onto NK, which recovers over tens of
+* nanoseconds, so a gate of about a third of their area, driven the other way, takes it back
+* an inverter in the 1.2 V domain moves that gate within a nanosecond either way
+xdmpi dd en vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xdmni dd en vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmd dd nk dd vss sg13_lv_nmos w=38.8u l=4u as=11.64p ad=11.64p ps=78.2u pd=78.2u
 * always-on copy of IREF for the cascode-gate feeds
 xmfa sfa nk vss vss sg13_lv_nmos w=0.8u l=4u as=0.24p ad=0.24p ps=2.2u pd=2.2u
 xhfa pfa vdd12 sfa vss sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -214,6 +214,52 @@ write check.raw v(inp) v(inn)
     assert np.allclose(inn, np.where(bits, 1.65, 1.75), atol=1e-4)
 
 
+def test_repeating_source_file():
+    text = (LIBRARY / "src_prbs7_40g_repeat.spice").read_text().replace("\n+", " ")
+    found = re.findall(r"^(vemf[pn]) emf[pn] vcm pwl\(([^)]*)\) r=3175p$", text, re.M)
+    assert [name for name, _ in found] == ["vemfp", "vemfn"]
+    (_, positive_text), (_, negative_text) = found
+    numbers = np.array([value(word) for word in positive_text.split()])
+    times, positive = numbers[0::2], numbers[1::2]
+    assert np.array_equal(np.array([value(word) for word in negative_text.split()])[1::2], -positive)
+    assert np.all(np.diff(times) > 0)
+
+    # the repeat point and the end are breakpoints with the same level, two periods apart
+    period = patterns.PRBS7_PERIOD * 25e-12
+    assert times[0] == 0
+    assert times[-1] == pytest.approx(2 * period)
+    at_repeat = np.flatnonzero(np.isclose(times, period, rtol=0, atol=1e-16))
+    assert at_repeat.size == 1
+    assert positive[at_repeat[0]] == positive[-1]
+
+
+def test_repeating_source_on_ngspice(tmp_path):
+    plot = run_ngspice(tmp_path, f"""repeating prbs7 source into matched pins
+.include {LIBRARY / 'src_prbs7_40g_repeat.spice'}
+vcm vcm 0 1.7
+rtp inp vcm 50
+rtn inn vcm 50
+xsrc inp inn vcm src_prbs7_40g_repeat
+.control
+set num_threads=1
+tran 1p 30n 0 5p
+set filetype=ascii
+write check.raw v(inp) v(inn)
+.endc
+.end
+""")
+    # nine periods and more: every bit at its centre, and the middle of each edge on its boundary
+    bits = patterns.pattern("prbs7", 1190)
+    centres = (np.arange(bits.size) + 0.5) * 25e-12
+    inp = np.interp(centres, plot["time"], plot["v(inp)"])
+    inn = np.interp(centres, plot["time"], plot["v(inn)"])
+    assert np.allclose(inp, np.where(bits, 1.75, 1.65), atol=1e-4)
+    assert np.allclose(inn, np.where(bits, 1.65, 1.75), atol=1e-4)
+    changes = np.flatnonzero(np.diff(bits)) + 1
+    middle = np.interp(changes * 25e-12, plot["time"], plot["v(inp)"])
+    assert np.allclose(middle, 1.7, atol=1e-4)
+
+
 def test_eam_load_photocurrent_and_nodes(tmp_path):
     plot = run_ngspice(tmp_path, f"""eam load with ideal sources on the pins
 .include {LIBRARY / 'eam_load.spice'}
