@@ -518,13 +518,13 @@ Cases found by running the built IP outside its sign-off benches.
      - high
      - HXF reset while disabled, standing share in the error mirror.
      - own row ``vce_reenable``
-     - fixed: 1.39 V
+     - fixed: 1.41 V
    * - B2
      - The eye at ss_hot was 6 % above its final height 21 ns after EN.
      - high
      - Dummy gate on NK switched with the branch.
      - own row ``enable_time_crossings``; ``enable_time``
-     - fixed: 17.7 ns
+     - fixed: 17.9 ns
    * - B3
      - ss_hot, 2.375 V / 1.785 V, rppd and cmim bcs: eye 0.543 V.
      - high
@@ -538,3 +538,10 @@ Cases found by running the built IP outside its sign-off benches.
      - VDD12 and IREF with the rails or ahead, input at the pins.
      - none
      - documents only
+   * - B5
+     - Enable took 21.2 ns at ff, 95 C, and 24.3 ns after a short disable at ss_hot's low
+       crossing.
+     - high
+     - NK's dummy gate driven both ways from EN, sized for all switched NK mirrors.
+     - ``make enable-data``
+     - fixed: 12.0 ns

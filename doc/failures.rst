@@ -570,6 +570,27 @@ up by the old lv pmos on EN floated for a moment at EN, and ENH lifted it throug
 gate to 1.33 V against the lv limit of 1.32 V (``lv_voltage`` and ``powerup_lv_voltage`` at
 ff_cold).
 
+Enable time over 20 ns at ff with 95 C and after a short disable
+----------------------------------------------------------------
+With PRBS7 sent throughout each run and the eye read against that of the period 250 ns after EN
+(the ``enable_data`` deck by ``signoff sim``, 2026-12-22, schematics of inbuf, predrv and bias with
+the drawn eam_core extracted), the enable time was 21.2 ns at ff_cold's devices at 95 C with VBIAS1
+2.625 V and VBIAS2 1.785 V, and 22.9 and 24.3 ns at ss_hot with 2.375 V and 1.785 V after a disable
+of 5 and 40 ns. The sign-off's ``enable`` bench enables only from the settled disabled state and
+does not run ff at 95 C, so it missed both. NK was the slow line: with NK held by an ideal source
+the 5 ns case took 10.2 ns, and holding the branch cascode's gate line as well changed nothing. The
+dummy gate on NK was driven by an hv inverter on ENH whose pmos had only VDD12 of gate drive, so
+through a 5 ns disable the dummy stayed down while the branch's gates took charge from NK. NK fell
+100 mV, overshot its level by 28 mV at the re-enable and recovered over some 35 ns through the
+master diode. The dummy was also sized for the branch alone, not for the other NK mirrors that
+switch with EN. Fix: an lv inverter on EN drives the dummy both ways within a nanosecond, and the
+dummy is about a third of the gate area of all the NK mirrors that switch with EN (38.8 um / 4 um
+in place of 32 um / 4 um). The inverter alone, with the old dummy, gave 9.9 ns after the 5 ns
+disable but 33.6 ns at ff with 95 C. Master units of 2 um / 1 um in place of 8 um / 4 um gave
+14.3 ns and moved the final eye from 0.641 to 0.626 V through the mirror ratios. ``make
+enable-data`` now gives 7.5 to 12.0 ns at ff with 95 C and 10.2 and 10.8 ns after the two
+disables.
+
 Eye under 0.6 V with fast passives against slow transistors
 -----------------------------------------------------------
 ``make crossings`` (2026-12-22, schematics of inbuf, predrv and bias with the drawn eam_core

@@ -618,20 +618,34 @@ def worst_of(values):
     return {name: entry[1:] for name, entry in worst.items()}
 
 
-def crossings_section(entries, path, runs, pending):
+def record_section(title, intro, column, entries, path, runs, pending, worst=False):
+    """A record's rows as a table under its heading, with the open items that cite its command."""
     values = record_values(entries, path)
     sources = "; ".join(dict.fromkeys(entry["source"] for entry in entries))
     run = runs.number(entries[0]["command"], entries[0]["date"], str(path))
+    shown = worst_of(values).values() if worst else values
     lines = [(row.name, f"{limit(row.low, row.high)} {row.unit}".strip(), "none" if not math.isfinite(value) else show(value),
-              where, record.status(row, value)) for row, where, value in worst_of(values).values()]
-    out = heading("Crossings")
-    out += [f"Each block's shortest bench was also run at crossings of process, rails, temperature and passives "
-            f"outside the sign-off's corners ({sources}, run {run}). The worst figure of each row:", "",
-            record.table(["row", "bound", "worst", "case", "status"], lines), ""]
+              where, record.status(row, value)) for row, where, value in shown]
+    out = heading(title)
+    out += [intro.format(sources=sources, run=run), "", record.table(["row", "bound", column, "case", "status"], lines), ""]
     cited = [(key, reason) for _, key, reason in pending if entries[0]["command"] in reason]
     if cited:
         out += ["Open items from these runs:", ""] + [f"- ``{key}``: {reason}" for key, reason in cited] + [""]
     return out
+
+
+def crossings_section(entries, path, runs, pending):
+    intro = ("Each block's shortest bench was also run at crossings of process, rails, temperature and passives "
+             "outside the sign-off's corners ({sources}, run {run}). The worst figure of each row:")
+    return record_section("Crossings", intro, "worst", entries, path, runs, pending, worst=True)
+
+
+def enable_section(entries, path, runs, pending):
+    intro = ("The enable time was also read with PRBS7 sent from the start of each run to its end, against the eye "
+             "of the period 250 ns after EN: from the settled disabled state at fast devices and passives at 95 C "
+             "over the rail crossings, and after a disable of 5 and 40 ns at ss_hot with VBIAS1 2.375 V and VBIAS2 "
+             "1.785 V ({sources}, run {run}):")
+    return record_section("Enable with data throughout", intro, "figure", entries, path, runs, pending)
 
 
 SEQUENCE_ROWS = ("powerup_vce", "powerup_lv_voltage", "powerup_eam_forward")  # the sign-off's rows of the supported sequence
@@ -1042,7 +1056,7 @@ def generate(options):
     pending = load_pending(options.pending or configs_dir / "pending")
     records = {name: read_csv(Path(options.records) / f"{name}.csv", RECORD_COLUMNS)
                for name in ("prbs15", "bondwire")}
-    for name in ("crossings", "powerup"):
+    for name in ("crossings", "powerup", "enable"):
         records[name] = read_csv(Path(options.records) / f"{name}.csv", record.COLUMNS)
     readme = readme_sections(options.readme)
 
@@ -1062,12 +1076,13 @@ def document(options, main, others, reports, pending, records, readme, plot_dir)
     runs = Runs()
     text = overview(readme)
     text += conditions(main)
-    text += runs_section(reports, {name: records[name] for name in ("crossings", "powerup", "prbs15", "bondwire")}, runs)
+    text += runs_section(reports, {name: records[name] for name in ("crossings", "powerup", "enable", "prbs15", "bondwire")}, runs)
     text += heading("Electrical characteristics") + electrical(main)
     for other in others:
         text += core_section(other)
     text += power(main)
     text += crossings_section(records["crossings"], Path(options.records) / "crossings.csv", runs, pending)
+    text += enable_section(records["enable"], Path(options.records) / "enable.csv", runs, pending)
     text += powerup_section(main, records["powerup"], Path(options.records) / "powerup.csv", runs, pending)
     text += trim_section(main, readme, options.readme)
     text += plots_section(main, others[0] if others else main, options.plots, plot_dir)

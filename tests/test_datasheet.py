@@ -72,8 +72,9 @@ def test_header_and_runs(sheet):
     assert "2 ``signoff run signoff/eam_core.toml`` 2026-12-19 SIGNOFF PASS" in lines
     assert "3 ``make crossings`` 2026-12-21 crossings record" in lines
     assert "4 ``make powerup-staggered`` 2026-12-21 powerup record" in lines
-    assert "5 ``make prbs15`` 2026-12-22 prbs15 record" in lines
-    assert "6 ``make bondwire`` 2026-12-22 bondwire record" in lines
+    assert "5 ``make enable-data`` 2026-12-22 enable record" in lines
+    assert "6 ``make prbs15`` 2026-12-22 prbs15 record" in lines
+    assert "7 ``make bondwire`` 2026-12-22 bondwire record" in lines
 
 
 def test_electrical_rows(sheet):
@@ -124,12 +125,22 @@ def test_records_model_and_limits(sheet):
     assert rows["``cout1``"] == ["50.04", "fF", "OUT1 port capacitance"]
     assert rows["``itail``"] == ["9.085", "mA", "limit of the differential output current"]
     assert "the model's eye is 0.621 V high against 0.6 V on the transistors, an error of 3.5 %" in text
-    assert "tt 40 200 0.75 0.91 0 ok model 5" in lines
-    assert "ss_hot 40 300 not measured not measured not measured eye closed model 6" in lines
+    assert "tt 40 200 0.75 0.91 0 ok model 6" in lines
+    assert "ss_hot 40 300 not measured not measured not measured eye closed model 7" in lines
     assert rows["``soutx:spec:vcb_forward``"][0] == "0.47 V at ss_hot vbias2=1.615, limit <= 0.3 (schematic, eam_core extracted, run 1)"
     assert rows["``crossings_b_level``"][0] == "-86.86 mV at res_wcs_hbt_bcs (schematic, eam_core extracted, run 3)"
     assert rows["``powerup_sequence``"][0] == "6 of 18 figures outside their bounds (schematic, eam_core extracted, run 4)"
     assert rows["``fault_model``"][0] == "none in the reports or records"
+
+
+def test_enable_with_data_throughout(sheet):
+    lines = [words(line) for line in sheet.splitlines()]
+    text = words(sheet)
+    assert "Enable with data throughout" in lines
+    assert "(schematic, eam_core extracted, run 5):" in text
+    assert "enable_time_hot <= 20 ns 7.869 ff_cold temp=95 vbias2=1.615 vdd=2.375 met" in lines
+    assert "enable_time_hot <= 20 ns 21.2 ff_cold temp=95 vbias2=1.785 vdd=2.625 missed" in lines
+    assert "enable_time_redisable <= 20 ns none ss_hot off=5 vbias2=1.785 vdd=2.375 not measured" in lines
 
 
 def test_powerup(sheet):

@@ -121,10 +121,10 @@ The corners are tt (27 C, nominal rails), ss_hot (ss, rails -5 %, 95 C), ss_cold
 | eye height, 5 mismatch samples | >= 0.6 V | 0.762 V | tt, sample 2 | met |
 | eye width, 40 Gb/s | >= 0.6 UI | 0.929 UI | ss_hot | met |
 | junction drift over 31 identical bits | <= 20 mV | 4.44 mV | tt | met |
-| peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.458 V | ff_cold, VBIAS2 = 1.615 V | met |
+| peak VCE of any npn13G2, both VBIAS2 extremes | <= 1.5 V | 1.464 V | ff_cold, VBIAS2 = 1.615 V | met |
 | total power | <= 110 mW | 69.6 mW | tt | met |
 | disabled current at 95 C | <= 200 uA | 181 uA | ff_cold | met |
-| enable to an eye within 5 % of its final height | <= 20 ns | 15.6 ns | ss_cold | met |
+| enable to an eye within 5 % of its final height | <= 20 ns | 17.9 ns | ss_cold | met |
 | bit errors at tt / every corner | 0 | 0 | all | met |
 | ringing 1 to 3 ns after a kick | <= 5 mV | 0.0034 mV | ss_cold | met |
 | B-level loop overshoot | <= 20 % | 0.78 % | ff_cold | met |
@@ -144,16 +144,16 @@ The project's own rows (rail crossings given as VBIAS1 / VBIAS2):
 | B level against VBIAS2 - 0.45 V at the rail crossings | -50 to 0 mV | -38.1 mV | ss_hot, 2.625 V / 1.785 V | met |
 | B level, 5 mismatch samples at the rail crossings of ss_cold and ff_cold | -50 to 0 mV | -28.6 to -14.3 mV | -14.3 mV at ff_cold, 2.375 V / 1.615 V, sample 3 | met |
 | B-level loop DC gain, phase and gain margin | >= 25 dB, 60 deg, 10 dB | 45.6 dB, 61.0 deg, 20.0 dB | ss_cold low crossing; ff_cold 2.625 V / 1.615 V | met |
-| enable to an eye within 5 % of its final height at the rail crossings | <= 20 ns | 17.7 ns | tt, 2.625 V / 1.615 V | met |
+| enable to an eye within 5 % of its final height at the rail crossings | <= 20 ns | 17.9 ns | ss_cold, 2.375 V / 1.615 V | met |
 | lowest B after EN below its final level | <= 50 mV | 6.3 mV | ss_cold | met |
 | ringing 20 to 30 ns after a common-mode step | <= 5 mV | 0.080 mV | ss_cold | met |
 | core tail, DAC1, DAC2 and sink currents | within 5 % | -2.03, -2.07, -2.32 and -1.61 % (DAC2 +2.73 % at ff_cold) | ss_hot | met |
 | capacitance DAC1 and DAC2 add to their outputs | <= 10 fF | 8.03 and 8.49 fF | ff_cold, ss_hot | met |
 | junction bias left after the trim search | <= 10 mV | 1.48 mV | ss_hot | met |
-| forward VCB of any npn13G2 in the stress sequence | <= 0.3 V | 0.721 V | ss_hot, VBIAS2 = 1.785 V | out of reach (pending) |
+| forward VCB of any npn13G2 in the stress sequence | <= 0.3 V | 0.702 V | ss_hot, VBIAS2 = 1.785 V | out of reach (pending) |
 | voltage across any lv MOS in the stress sequence | <= 1.32 V | 1.312 V | ff_cold, VBIAS2 = 1.785 V | met |
 | VCE of any npn13G2, disabled, 95 C, 0 and 2 mA | <= 1.5 V | 1.214 V | ff_cold | met |
-| VCE of any npn13G2, disabled for 5, 15 or 40 ns and enabled again, both VBIAS2 extremes | <= 1.5 V | 1.387 V | ff_cold, VBIAS2 = 1.615 V, 5 ns | met |
+| VCE of any npn13G2, disabled for 5, 15 or 40 ns and enabled again, both VBIAS2 extremes | <= 1.5 V | 1.401 V | ff_cold, VBIAS2 = 1.615 V, 5 ns | met |
 | voltage across any lv MOS, disabled, 95 C, 0 and 2 mA | <= 1.32 V | 1.26 V | ff_cold | met |
 | VCE of any npn13G2 in the supported power-up | <= 1.5 V | 1.302 V | ss_cold, VBIAS1 1.5 V ahead | met |
 | voltage across any lv MOS in the supported power-up | <= 1.32 V | 1.296 V | ff_cold, rails together | met |
@@ -185,6 +185,14 @@ worst, ss_hot with rppd at bcs), the loop kept 45.6 dB of gain and 74 degrees of
 more, B stayed within -37.9 to -20.0 mV of VBIAS2 - 0.45 V, the core tail and DAC2 currents within
 -3.8 to +4.4 %, and the trim residual within 2.2 mV.
 
+`make enable-data` (2026-12-22, outside CI, schematics with the drawn core extracted) reads the
+enable time with PRBS7 sent from the start of each run to its end, against the eye of the period
+250 ns after EN, recorded in `doc/enable.rst`. From the settled disabled state at ff_cold's devices
+and passives at 95 C it took 7.5 to 12.0 ns over the four rail crossings (12.0 ns with 2.625 V /
+1.615 V). At ss_hot with 2.375 V / 1.785 V, after the settled IP was disabled for 5 and for 40 ns,
+it took 10.2 and 10.8 ns. Each of its six runs took about 14 minutes here, with eight runs at once on
+8 cores, so the bench stays outside CI.
+
 `make prbs15` and `make bondwire` (2026-12-21, outside CI) ran the Verilog-A model on one whole
 PRBS15 period, with its parameters fitted at each corner from the schematics of inbuf, predrv and
 bias and the extracted eam_core. These figures come from the model, not from the transistors. The
@@ -200,27 +208,18 @@ power-up row (0.40 to 0.47 V of junction step at the four corners, where the mod
 current falls from 9.37 to 4.87 mA at tt, as `doc/model.rst` records), and the neutralization
 capacitor landing on B1 by LVS.
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-22, commit 5c165c9, the circuit and benches
-of this README) passed 372 tests, ended `signoff run signoff/eam_core.toml` in SIGNOFF PASS and
+`.ci/run` on a clean clone with an empty HOME (2026-12-22, commit d4c2496, the circuit and benches
+of this README) passed 385 tests, ended `signoff run signoff/eam_core.toml` in SIGNOFF PASS and
 `signoff run signoff/soutx.toml` in SIGNOFF OPEN, with `vcb_forward` as its one open row, and wrote
 the datasheet into `build/datasheet/`, from whose reports the committed `doc/datasheet.rst` was
-written by `make datasheet`. It took 23 minutes 9 seconds of wall time on 8 cores and 8952
-CPU-seconds (8899 s user, 53 s system). One reference unit, a run of the fixed reference deck in
-which the budget is counted, took 8.67 CPU-seconds on that machine, so the run cost 1032 units, far
-over the sign-off's ceiling of 450 units, and it is listed in `signoff/pending`. Under the eight
-parallel runs each ngspice process took about 1.5 times its CPU time on the idle machine. The soutx
-spec check took 1073 s of the wall time, and by the run folders' times the `enable` bench's 20 runs
-took 3030 s of CPU time, `stress` 1582 s, `eye40` 955 s, `trim` 556 s, `blevel` 506 s and `reenable`
-412 s. The lock check was not applicable in the clone, which has no lock beside it. The project's CI
-compares the lock. A second clean-clone run on the commit that recorded these figures (5448417,
-README, pending list and datasheet only) gave the same figures in 21 minutes 43 seconds and 8270
-CPU-seconds, 954 units. A third run on 762325d (2026-12-22, the same circuit and benches, with the
-power-up and input words of this README and the record generator's rewrite with its tests) passed
-382 tests and gave the same sign-off result. Its values differ from the second run's in one figure,
-`vce_reenable` at ff_cold after 15 ns with VBIAS2 = 1.785 V (1.3694 V against 1.3693 V), because EN
-now rises on a whole nanosecond in `bench/reenable.sp`. It took 22 minutes 55 seconds and 8829
-CPU-seconds (8776 s user, 53 s system), 1022 units of 8.64 s, and its reports write the same
-`doc/datasheet.rst`.
+written by `make datasheet`. It took 22 minutes 25 seconds of wall time on 8 cores and 8600
+CPU-seconds (8549 s user, 51 s system). One reference unit, a run of the fixed reference deck in
+which the budget is counted, took 8.79 CPU-seconds on that machine, so the run cost 978 units, far
+over the sign-off's ceiling of 450 units, and it is listed in `signoff/pending`. The soutx spec
+check took 1043 s of the wall time, and by the run folders' times the `enable` bench's 20 runs took
+2771 s, `stress` 1458 s, `eye40` 946 s, `trim` 584 s, `blevel` 528 s and `reenable` 474 s. The lock
+check was not applicable in the clone, which has no lock beside it. The project's CI compares the
+lock.
 
 The 40 Gb/s eye across the junction at tt with 2 mA of photocurrent, as `make datasheet` drew it
 from the reports of `signoff run signoff/soutx.toml` on 2026-12-22 (inbuf, predrv and bias as
@@ -234,9 +233,10 @@ schematics, eam_core extracted):
 
 - Every current comes from IREF through a master diode and a 0.6 mA branch of twelve master units,
   both 8 um / 4 um lv nmos for matching. The branch's gates put about 8 pF on NK, which the
-  master diode recovers over some 30 to 50 ns, so the charge that they release when
-  the branch switches on at EN is taken back by a dummy gate switched with ENH at the same moment.
-  The branch sits under an hv cascode and feeds a cascoded
+  master diode recovers over some 30 to 50 ns. The NK mirrors that switch with EN, the branch
+  first among them, release charge onto NK when they switch on and take it back when they switch
+  off, so a dummy gate of about a third of their area, driven the other way by an lv inverter on
+  EN, moves the same charge within a nanosecond of either edge. The branch sits under an hv cascode and feeds a cascoded
   hv pmos mirror on VBIAS1 (L = 1 um), whose outputs drive the NB diode and the B target. VDD12
   has no room for a cascoded mirror at ss, and VBIAS1 has about 1.2 V for it. The NB diode is six
   tail units under an hv cascode that holds their drain at the pair emitters' level, and an hv
@@ -262,16 +262,17 @@ schematics, eam_core extracted):
   microamps through the error pair's mirror diode. HSEQE then closes the pass from the tail
   actuator onto NIT. From the settled disabled state B therefore restarts above its final level
   and falls at most 6.3 mV below it after EN at the four corners (`b_dip`). At the low rail
-  crossing (VBIAS1 2.375 V, VBIAS2 1.785 V) it falls up to 106 mV below it (ff_cold), while every
-  npn13G2 stays within 1.36 V of VCE (`signoff sim signoff/soutx.toml stress --at vdd=2.375 --at
-  vbias2=1.785` at tt, ss_hot and ff_cold, 2026-12-22). At disable a local inverter of ENH pulls
+  crossing (VBIAS1 2.375 V, VBIAS2 1.785 V) it falls up to 114 mV below it (ff_cold, the `enable`
+  runs of the final `.ci/run`), while every npn13G2 stays within 1.37 V of VCE (`signoff sim
+  signoff/soutx.toml stress --at vdd=2.375 --at vbias2=1.785` at tt, ss_hot and ff_cold,
+  2026-12-22). At disable a local inverter of ENH pulls
   NIT down and opens the pass at once, the header gate returns to VBIAS1, the header actuator's
   100 ns low-pass node HXF is pulled to VBIAS1 within nanoseconds, and the NB follower's gate is
   tied to NB before HSEQD holds it low, so that the damping capacitor cannot pull NB below ground.
   Every enable therefore starts with the header open, however short the disable. The preset of the
   error amplifier's output settles over microseconds, so after a disable of 5 to 40 ns the tail
-  restarts near its enabled level and B falls up to 93 mV below its level 20 ns after EN (ss_hot),
-  while every npn13G2 stays within 1.39 V of VCE (`vce_reenable`).
+  restarts near its enabled level and B dips below its final level before it settles, while every
+  npn13G2 stays within 1.41 V of VCE (`vce_reenable`).
 - When disabled, the follower bases are parked at VPARK, a copy of the B target one VBE up, and
   microamp keepers from the always-on NK line hold every emitter node. The parking clamp of
   "Power-up and trim" holds VPARK within two VSG of VBIAS1 once VBIAS1 leads, so B parks 0.17 to
@@ -348,7 +349,8 @@ Other targets (those outside CI run `JOBS` ngspice runs at once, 2 unless set, a
 | `make layout` | draws eam_core into `build/gds/` and `doc/plots/eam_core_layout.png` |
 | `make crossings` | each block's shortest bench at the rail, process and passive crossings, outside CI, recorded in `doc/crossings.rst` |
 | `make powerup-staggered` | the supported power-up sequence, and the rails ramped in 100 ns and in 10 us, together or apart in either order, outside CI, recorded in `doc/powerup.rst` |
-| `make records-text` | writes `doc/crossings.rst` and `doc/powerup.rst` again from their tables in `doc/records/`, with the generator's text and the figures and date of their last run, without a run |
+| `make enable-data` | the enable time with PRBS7 throughout, at ff_cold's devices at 95 C over the rail crossings and after a disable of 5 and 40 ns at ss_hot's low rail crossing, outside CI, recorded in `doc/enable.rst` |
+| `make records-text` | writes `doc/crossings.rst`, `doc/powerup.rst` and `doc/enable.rst` again from their tables in `doc/records/`, with the generator's text and the figures and date of their last run, without a run |
 | `make prbs15` | the model, fitted at each corner, on a PRBS15 period at 40 and 50 Gb/s, outside CI, recorded in `doc/prbs15.rst` |
 | `make bondwire` | the model's 40 Gb/s PRBS15 eye with bondwires of 100 to 300 pH, at tt and the worst eye corner of the last sign-off report (every corner without one), outside CI, recorded in `doc/bondwire.rst` |
 | `make tables` | sizing tables and their plots, the mismatch tables included (about one CPU-minute) |
