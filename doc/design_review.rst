@@ -545,3 +545,10 @@ Cases found by running the built IP outside its sign-off benches.
      - NK's dummy gate driven both ways from EN, sized for all switched NK mirrors.
      - ``make enable-data``
      - fixed: 12.0 ns
+   * - B6
+     - Documents called the ss_hot eyes with rppd at bcs met: 0.607 and 0.611 V at the eye bench's
+       1 ps step, under 0.6 V at finer steps.
+     - medium
+     - Both listed as unmet with the other two.
+     - ``make crossings``
+     - open: listed with three attempts

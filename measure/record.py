@@ -4,6 +4,7 @@ import datetime
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -41,6 +42,12 @@ The first two passive crossings keep the MOS devices typical at nominal rails an
 the capacitors with the resistors. The last four set slow transistors against fast passives, at
 the rails and temperature of ss_hot and ss_cold, with rppd alone or rppd and cmim at bcs.
 """
+
+# The eye bench integrates with gear at a 1 ps maximum step, which reads high at ss_hot's own rails
+# with rppd at bcs, where finer steps fall under 0.6 V.
+FINE_STEP_CASES = ("ss_hot_res_bcs", "ss_hot_passives_bcs")
+FINE_STEP_NOTE = ("At ss_hot's own rails with rppd at bcs, with and without cmim at bcs, the eye bench gives {} and {} V "
+                  "at its 1 ps step and falls under 0.6 V at finer steps, so both crossings are listed with the two below.")
 
 POWERUP_TEXT = """\
 Power-up
@@ -501,6 +508,8 @@ def document(kind, values, messages, command, date, corners=None, cases=()):
                   if not math.isfinite(value)]
 
     lines += ["Failures", "--------", ""]
+    if kind == "crossings":
+        lines += fine_step_note(values)
     if kind == "powerup" and failed:
         lines += ["The figures marked with an asterisk above missed their bounds, and the next section "
                   "lists them by sequence.", ""]
@@ -538,6 +547,14 @@ def document(kind, values, messages, command, date, corners=None, cases=()):
             lines.append("Every run inside the supported sequence met every bound.")
         lines.append("")
     return "\n".join(lines)
+
+
+def fine_step_note(values):
+    """The note on the eyes that hold 0.6 V only at the eye bench's 1 ps step, where the record has both."""
+    eyes = {where: value for row, where, value in values if row.name == "eye_height"}
+    if not all(case in eyes and math.isfinite(eyes[case]) for case in FINE_STEP_CASES):
+        return []
+    return textwrap.wrap(FINE_STEP_NOTE.format(*(f"{eyes[case]:.3f}" for case in FINE_STEP_CASES)), 100) + [""]
 
 
 def main(argv=None):

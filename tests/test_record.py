@@ -142,6 +142,37 @@ def test_document_lists_failures(tmp_path, config):
                     ["res_bcs_hbt_wcs", "tt", "27", "C", "2.5", "V", "1.7", "V", "bcs", "wcs", "wcs"]]
 
 
+def test_eyes_held_only_at_the_coarse_step_are_noted(tmp_path, config):
+    with_cases = config.read_text() + "".join(f"""
+[[corner]]
+name = "{name}"
+process = "ss"
+vdd = 2.375
+temp = 95
+res = "bcs"
+params = {{vbias2 = 1.615, vdd12 = 1.14}}
+""" for name in ("ss_hot_res_bcs", "ss_hot_passives_bcs"))
+    config.write_text(with_cases)
+    cases = ["ss_hot_res_bcs", "ss_hot_passives_bcs", "ff_hot_low"]
+    values = write_values(tmp_path / "values.csv", [f"eye_height,{case},{eye},V" for case, eye in zip(cases, (0.6068, 0.6112, 0.55))])
+    write_cells(tmp_path, "eye40", cases)
+    log = tmp_path / "sim.log"
+    log.write_text("")
+    out = tmp_path / "crossings.rst"
+    assert record.main(["crossings", "--config", str(config), "--values", str(values), "--log", str(log),
+                        "--command", "make crossings", "--out", str(out)]) == 0
+    failures = " ".join(out.read_text().partition("Failures")[2].split())
+    assert failures.startswith("-------- At ss_hot's own rails with rppd at bcs, with and without cmim at bcs, the eye "
+                               "bench gives 0.607 and 0.611 V at its 1 ps step and falls under 0.6 V at finer steps")
+    assert "- eye_height at ff_hot_low: 0.55 V (missed)" in failures
+
+    # without both cases in the record there is nothing to note
+    values = write_values(tmp_path / "values.csv", ["eye_height,ss_hot_res_bcs,0.6068,V"])
+    assert record.main(["crossings", "--config", str(config), "--values", str(values), "--log", str(log),
+                        "--command", "make crossings", "--out", str(out)]) == 0
+    assert "1 ps step" not in out.read_text()
+
+
 def test_case_missing_from_the_configuration_fails(tmp_path, config, capsys):
     values = write_values(tmp_path / "values.csv", ["eye_height,missing_case,0.7,V"])
     write_cells(tmp_path, "eye40", ["missing_case"])

@@ -173,17 +173,19 @@ Outside CI, `make crossings` (2026-12-22, schematics with the drawn core extract
 block's shortest bench at nine crossings of process, rails, temperature and passives, recorded in
 `doc/crossings.rst`: ss at 0 C with the rails crossed either way, ff at 95 C with low rails, two
 passive crossings at typical transistors, and four cases of slow transistors against fast passives
-at the rails and temperatures of ss_hot and ss_cold. Two eyes missed 0.6 V, both without a bit
-error: 0.543 V at ss_hot with VBIAS1 2.375 V, VBIAS2 1.785 V and rppd and cmim at bcs, and 0.590 V
-at ss_cold with those rails and rppd at bcs. The swing at the outputs is a tail current mirrored
-from IREF times an rppd load, so the eye follows the rppd sheet, at ss_hot about as its 0.6th power
-(0.607 V with rppd at bcs against 0.689 V at wcs). A tail in proportion to 1/R would lift the first
-case only to 0.584 V, and it would take the sign-off's ss_hot crossing at 2.375 V / 1.785 V (rppd at
-wcs) to 0.584 V and the core tail out of `mirror_core`. Both cases are listed in `signoff/pending`
-with three recorded attempts (`doc/records/passive_crossing/`). The other seven eyes held (0.607 V
-worst, ss_hot with rppd at bcs), the loop kept 45.6 dB of gain and 74 degrees of phase margin or
-more, B stayed within -37.9 to -20.0 mV of VBIAS2 - 0.45 V, the core tail and DAC2 currents within
--3.8 to +4.4 %, and the trim residual within 2.2 mV.
+at the rails and temperatures of ss_hot and ss_cold. At ss_hot's own rails with rppd at bcs, with
+and without cmim at bcs, the eye bench gives 0.607 and 0.611 V at its 1 ps step and falls under 0.6
+V at finer steps, so both crossings are listed with the two below. Two eyes missed 0.6 V at that
+step, both without a bit error: 0.543 V at ss_hot with VBIAS1 2.375 V, VBIAS2 1.785 V and rppd and
+cmim at bcs, and 0.590 V at ss_cold with those rails and rppd at bcs. The swing at the outputs is a
+tail current mirrored from IREF times an rppd load, so the eye follows the rppd sheet, at ss_hot
+about as its 0.6th power (0.607 V with rppd at bcs against 0.689 V at wcs, both at the 1 ps step). A
+tail in proportion to 1/R would lift the first case only to 0.584 V, and it would take the
+sign-off's ss_hot crossing at 2.375 V / 1.785 V (rppd at wcs) to 0.584 V and the core tail out of
+`mirror_core`. The four cases have one cause and are listed together in `signoff/pending` with three
+recorded attempts (`doc/records/passive_crossing/`). The other five eyes held, the loop kept 45.6
+dB of gain and 74 degrees of phase margin or more, B stayed within -37.9 to -20.0 mV of VBIAS2 -
+0.45 V, the core tail and DAC2 currents within -3.8 to +4.4 %, and the trim residual within 2.2 mV.
 
 `make enable-data` (2026-12-22, outside CI, schematics with the drawn core extracted) reads the
 enable time with PRBS7 sent from the start of each run to its end, against the eye of the period
