@@ -1,4 +1,4 @@
-enable_data: PRBS7 throughout; EN rises at 1.5 ns from the settled disabled state (off = 0), or the settled IP is disabled at 1 ns for off ns and enabled again; the run ends 253.5 ns after EN
+enable_data: PRBS7 throughout from a balanced operating point, EN rising at 1.5 ns from the settled disabled state (off = 0) or after the settled IP is disabled at 1 ns for off ns, until 253.5 ns after EN
 .include ip/soutx.spice
 .include bench/lib/eam_load.spice
 .include bench/lib/src_prbs7_40g_repeat.spice

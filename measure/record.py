@@ -101,13 +101,14 @@ Enable with data throughout
 The sign-off's ``enable`` bench enables the IP from its settled disabled state at the four corners
 and their rail crossings, and reads its final eye in a PRBS7 window that follows some 225 ns of
 balanced input. Here the same reading runs with PRBS7 at 40 Gb/s sent from the start of the run to
-its end. It runs outside CI, because a run of 10,000 bits and more costs more than the sign-off can
-carry. The deck is ``bench/enable_data.sp``: EN rises through 200 Ohm with a 50 ps edge, with 200
-mVppd at the pins from 50 Ohm a side, 2 mA of photocurrent, the trims at code 8 and 200 pH
-bondwires, and each run ends 253.5 ns after EN. The enable time is the time from EN after which the
-eye of the PRBS7 period starting at each instant stays within 5 % of the eye of the period that
-starts 250 ns after EN. The netlist is the one the sign-off simulates: the schematic of inbuf,
-predrv and bias with estimated wire loads, and the drawn eam_core extracted with its capacitance.
+its end, after an operating point with the input balanced. It runs outside CI, because a run of
+10,000 bits and more costs more than the sign-off can carry. The deck is ``bench/enable_data.sp``:
+EN rises through 200 Ohm with a 50 ps edge, with 200 mVppd at the pins from 50 Ohm a side, 2 mA of
+photocurrent, the trims at code 8 and 200 pH bondwires, and each run ends 253.5 ns after EN. The
+enable time is the time from EN after which the eye of the PRBS7 period starting at each instant
+stays within 5 % of the eye of the period that starts 250 ns after EN. The netlist is the one the
+sign-off simulates: the schematic of inbuf, predrv and bias with estimated wire loads, and the drawn
+eam_core extracted with its capacitance.
 
 Two cases run:
 
@@ -508,7 +509,7 @@ def document(kind, values, messages, command, date, corners=None, cases=()):
                   if not math.isfinite(value)]
 
     lines += ["Failures", "--------", ""]
-    if kind == "crossings":
+    if kind == "crossings" and failed:
         lines += fine_step_note(values)
     if kind == "powerup" and failed:
         lines += ["The figures marked with an asterisk above missed their bounds, and the next section "

@@ -190,28 +190,32 @@ write check.raw v(inp) v(inn)
     assert np.ptp(inp - inn) == pytest.approx(0.2, abs=1e-4)
 
 
-def test_prbs15_source_on_ngspice(tmp_path):
-    generator().main(["--out", str(tmp_path), "prbs15_40g"])
-    plot = run_ngspice(tmp_path, f"""prbs15 source into matched pins
-.include {tmp_path / 'src_prbs15_40g.spice'}
+def on_matched_pins(tmp_path, source, name, stop):
+    """v(inp) and v(inn) of a source into 50 Ohm pins at 1.7 V, and the time."""
+    plot = run_ngspice(tmp_path, f"""{name} source into matched pins
+.include {source}
 vcm vcm 0 1.7
 rtp inp vcm 50
 rtn inn vcm 50
-xsrc inp inn vcm src_prbs15_40g
+xsrc inp inn vcm src_{name}
 .control
 set num_threads=1
-tran 1p 5n 0 1p
+tran 1p {stop} 0 1p
 set filetype=ascii
 write check.raw v(inp) v(inn)
 .endc
 .end
 """)
+    return plot["time"], plot["v(inp)"], plot["v(inn)"]
+
+
+def test_prbs15_source_on_ngspice(tmp_path):
+    generator().main(["--out", str(tmp_path), "prbs15_40g"])
+    time, inp, inn = on_matched_pins(tmp_path, tmp_path / "src_prbs15_40g.spice", "prbs15_40g", "5n")
     bits = patterns.prbs15(200)
     centres = (np.arange(bits.size) + 0.5) * 25e-12
-    inp = np.interp(centres, plot["time"], plot["v(inp)"])
-    inn = np.interp(centres, plot["time"], plot["v(inn)"])
-    assert np.allclose(inp, np.where(bits, 1.75, 1.65), atol=1e-4)
-    assert np.allclose(inn, np.where(bits, 1.65, 1.75), atol=1e-4)
+    assert np.allclose(np.interp(centres, time, inp), np.where(bits, 1.75, 1.65), atol=1e-4)
+    assert np.allclose(np.interp(centres, time, inn), np.where(bits, 1.65, 1.75), atol=1e-4)
 
 
 def test_repeating_source_file():
@@ -226,7 +230,7 @@ def test_repeating_source_file():
 
     # the repeat point and the end are breakpoints with the same level, two periods apart
     period = patterns.PRBS7_PERIOD * 25e-12
-    assert times[0] == 0
+    assert times[0] == 0 and positive[0] == 0
     assert times[-1] == pytest.approx(2 * period)
     at_repeat = np.flatnonzero(np.isclose(times, period, rtol=0, atol=1e-16))
     assert at_repeat.size == 1
@@ -234,30 +238,16 @@ def test_repeating_source_file():
 
 
 def test_repeating_source_on_ngspice(tmp_path):
-    plot = run_ngspice(tmp_path, f"""repeating prbs7 source into matched pins
-.include {LIBRARY / 'src_prbs7_40g_repeat.spice'}
-vcm vcm 0 1.7
-rtp inp vcm 50
-rtn inn vcm 50
-xsrc inp inn vcm src_prbs7_40g_repeat
-.control
-set num_threads=1
-tran 1p 30n 0 5p
-set filetype=ascii
-write check.raw v(inp) v(inn)
-.endc
-.end
-""")
+    time, inp, inn = on_matched_pins(tmp_path, LIBRARY / "src_prbs7_40g_repeat.spice", "prbs7_40g_repeat", "30n")
+    # balanced at the operating point
+    assert inp[0] == pytest.approx(1.7, abs=1e-6) and inn[0] == pytest.approx(1.7, abs=1e-6)
     # nine periods and more: every bit at its centre, and the middle of each edge on its boundary
     bits = patterns.pattern("prbs7", 1190)
     centres = (np.arange(bits.size) + 0.5) * 25e-12
-    inp = np.interp(centres, plot["time"], plot["v(inp)"])
-    inn = np.interp(centres, plot["time"], plot["v(inn)"])
-    assert np.allclose(inp, np.where(bits, 1.75, 1.65), atol=1e-4)
-    assert np.allclose(inn, np.where(bits, 1.65, 1.75), atol=1e-4)
+    assert np.allclose(np.interp(centres, time, inp), np.where(bits, 1.75, 1.65), atol=1e-4)
+    assert np.allclose(np.interp(centres, time, inn), np.where(bits, 1.65, 1.75), atol=1e-4)
     changes = np.flatnonzero(np.diff(bits)) + 1
-    middle = np.interp(changes * 25e-12, plot["time"], plot["v(inp)"])
-    assert np.allclose(middle, 1.7, atol=1e-4)
+    assert np.allclose(np.interp(changes * 25e-12, time, inp), 1.7, atol=1e-4)
 
 
 def test_eam_load_photocurrent_and_nodes(tmp_path):
