@@ -210,18 +210,20 @@ power-up row (0.40 to 0.47 V of junction step at the four corners, where the mod
 current falls from 9.37 to 4.87 mA at tt, as `doc/model.rst` records), and the neutralization
 capacitor landing on B1 by LVS.
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-22, commit d4c2496, the circuit and benches
-of this README) passed 385 tests, ended `signoff run signoff/eam_core.toml` in SIGNOFF PASS and
+`.ci/run` on a clean clone with an empty HOME (2026-12-22, commit 4bf3ce0, the circuit and benches
+of this README) passed 387 tests, ended `signoff run signoff/eam_core.toml` in SIGNOFF PASS and
 `signoff run signoff/soutx.toml` in SIGNOFF OPEN, with `vcb_forward` as its one open row, and wrote
 the datasheet into `build/datasheet/`, from whose reports the committed `doc/datasheet.rst` was
-written by `make datasheet`. It took 22 minutes 25 seconds of wall time on 8 cores and 8600
-CPU-seconds (8549 s user, 51 s system). One reference unit, a run of the fixed reference deck in
-which the budget is counted, took 8.79 CPU-seconds on that machine, so the run cost 978 units, far
+written by `make datasheet`. It took 23 minutes 56 seconds of wall time on 8 cores and 9180
+CPU-seconds (9127 s user, 53 s system). One reference unit, a run of the fixed reference deck in
+which the budget is counted, took 8.79 CPU-seconds on that machine, so the run cost 1044 units, far
 over the sign-off's ceiling of 450 units, and it is listed in `signoff/pending`. The soutx spec
-check took 1043 s of the wall time, and by the run folders' times the `enable` bench's 20 runs took
-2771 s, `stress` 1458 s, `eye40` 946 s, `trim` 584 s, `blevel` 528 s and `reenable` 474 s. The lock
-check was not applicable in the clone, which has no lock beside it. The project's CI compares the
-lock.
+check took 1119 s of the wall time, and by the run folders' times the `enable` bench's 20 runs took
+3150 s, `stress` 1334 s, `eye40` 902 s, `trim` 763 s, `blevel` 511 s and `reenable` 448 s. Two
+earlier clean-clone runs on the same circuit gave the same values: on d4c2496 in 22 minutes 25
+seconds and 8600 CPU-seconds (978 units), and on 647760c in 19 minutes 12 seconds and 7267
+CPU-seconds (827 units). The lock check was not applicable in the clone, which has no lock beside
+it. The project's CI compares the lock.
 
 The 40 Gb/s eye across the junction at tt with 2 mA of photocurrent, as `make datasheet` drew it
 from the reports of `signoff run signoff/soutx.toml` on 2026-12-22 (inbuf, predrv and bias as
